@@ -1,0 +1,27 @@
+"""Differential full-scale swing with the multiplexer running: all codes high, then all low."""
+
+import dacbench as bench
+
+corner = bench.Corner()
+half = 8
+times = [0.0, half * bench.PERIOD]
+codes = [127, 0]
+stop = 2 * half * bench.PERIOD
+window = lambda first: f"from={(first + 3) * bench.PERIOD:.6g} to={(first + half) * bench.PERIOD:.6g}"
+body = "\n".join([
+    bench.supplies(), bench.clock_sources(),
+    bench.gate_lines("a", times, codes, corner.vdd),
+    bench.gate_lines("b", times, codes, corner.vdd),
+    bench.trim_lines(128, corner.vdd),
+    "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
+    bench.gate_preset(corner, 128),
+    ".save v(out_p) v(out_n)",
+    f".tran 5p {stop:.6g} 0 10p",
+    ".control", "run",
+    "let vout = v(out_p) - v(out_n)",
+    f"meas tran high avg vout {window(0)}",
+    f"meas tran low avg vout {window(half)}",
+    ".endc",
+])
+high, low = bench.need(bench.values(bench.ngspice(corner, "fullscale", body)), "high", "low")
+bench.emit(swing_mvpp=(high - low) * 1e3)

@@ -1,0 +1,102 @@
+"""Coherent full-scale tone on the whole circuit, with a fixed trim code."""
+
+import numpy as np
+
+import dacbench as bench
+from wimpel.spectrum import SAMPLES, ideal_tone, measure_tone, split_codes, tone_codes
+from wimpel.waveform import crossings, read_wrdata
+
+LEAD_CYCLES = 6
+
+
+def gate_edges(time, gate, level=None):
+    """Rising and falling times of one multiplexer gate, through level or the middle of its swing."""
+    if level is None:
+        settled = gate[time > time[-1] / 2]
+        level = (settled.max() + settled.min()) / 2
+    return crossings(time, gate, level, "rise"), crossings(time, gate, level, "fall")
+
+
+def interval_means(time, value, starts, ends, start, stop):
+    """Mean of value over the middle fifth of each interval from a start to the next end, for starts within (start, stop)."""
+    chosen = starts[(starts > start) & (starts < stop)]
+    if not len(chosen):
+        raise bench.BenchError("no interval starts inside the window")
+    levels = []
+    for begin in chosen:
+        later = ends[ends > begin]
+        if not len(later):
+            raise bench.BenchError("an interval has no end inside the record")
+        grid = begin + np.linspace(0.4, 0.6, 21) * (later.min() - begin)
+        levels.append(np.interp(grid, time, value).mean())
+    return float(np.mean(levels))
+
+
+def launch_margins(time, gate_a, gate_b, launch_a, launch_b, stop, level=None):
+    """Least time from a gate turning off to the next code change of its sub-DAC, and from that change to the gate turning on.
+
+    A code launched for a sub-DAC is meant for its next turn on the output. A
+    negative early margin means the code changed while the sub-DAC was still on
+    the output; the late margin is the time left to settle.
+    """
+    early, late = [], []
+    for launches, gate in ((launch_a, gate_a), (launch_b, gate_b)):
+        on, off = gate_edges(time, gate, level)
+        for launch in launches[(launches > max(on[0], off[0])) & (launches < stop)]:
+            turn = on[on > launch].min()
+            early.append(launch - off[off < turn].max())
+            late.append(turn - launch)
+    if not early:
+        raise bench.BenchError("no code launch fell between two gate edges")
+    return min(early), min(late)
+
+
+def run(corner, name, tone_bin, trim_code):
+    codes = tone_codes(tone_bin)
+    codes_a, codes_b = split_codes(codes)
+    cycles = LEAD_CYCLES + SAMPLES // 2 + 2
+    repeat = lambda sequence: np.resize(sequence, cycles)
+    # the sequence starts LEAD_CYCLES early, so the record sees a periodic, settled tone
+    shift = (-LEAD_CYCLES) % (SAMPLES // 2)
+    launch_a = bench.launch_times("a", cycles)
+    launch_b = bench.launch_times("b", cycles)
+    stop = cycles * bench.PERIOD
+    body = "\n".join([
+        bench.supplies(), bench.clock_sources(),
+        bench.gate_lines("a", launch_a, repeat(np.roll(codes_a, -shift)), corner.vdd),
+        bench.gate_lines("b", launch_b, repeat(np.roll(codes_b, -shift)), corner.vdd),
+        bench.trim_lines(trim_code, corner.vdd),
+        "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
+        bench.gate_preset(corner, trim_code),
+        ".option method=gear",
+        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) i(vdd)",
+        f".tran 5p {stop:.6g} 0 10p",
+        ".control", "run",
+        f"meas tran idd_avg avg i(vdd) from={LEAD_CYCLES * bench.PERIOD:.6g} to={stop - 2 * bench.PERIOD:.6g}",
+        "let vout = v(out_p) - v(out_n)",
+        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb)",
+        ".endc",
+    ])
+    text = bench.ngspice(corner, name, body)
+    (idd,) = bench.need(bench.values(text), "idd_avg")
+    record = read_wrdata(corner.folder / f"{name}.txt", vectors=3)
+    time = record.time
+    gate_a, gate_b = record.values[1], record.values[2]
+    arrive_a, _ = gate_edges(time, gate_a)
+    # the record opens where A takes the output with the sequence's first sample
+    start = arrive_a[(arrive_a > LEAD_CYCLES * bench.PERIOD - 0.3 * bench.PERIOD)][0]
+    if start + SAMPLES / 2 * bench.PERIOD > time[-1]:
+        raise bench.BenchError("the run is shorter than the record")
+    spectrum = measure_tone(time, record.values[0], start, tone_bin)
+    early, late = launch_margins(time, gate_a, gate_b, launch_a, launch_b, stop - bench.PERIOD)
+    (corner.folder / f"{name}.t0").write_text(f"{start:.12g}\n")
+    return {
+        "sfdr_dbc": spectrum.sfdr_dbc,
+        "image_dbc": spectrum.image_dbc,
+        "spur_bin": spectrum.spur_bin,
+        "sfdr_ideal_dbc": ideal_tone(tone_bin).sfdr_dbc,
+        "power_mw": -idd * corner.vdd * 1e3,
+        "trim_code": trim_code,
+        "launch_early_ps": early * 1e12,
+        "launch_late_ps": late * 1e12,
+    }
