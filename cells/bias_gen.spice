@@ -11,10 +11,16 @@ XMR iref iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=
 XMRD iref pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * mirror legs: 200 uA for vbp (25 pF of gate to recharge on wake), 50 uA each cascode line
-XMN1 vbp iref vss vss sg13_lv_nmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=42.7u pd=42.7u
-XMN2 vcas_a iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
-XMN3 vcas_b iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
-XMN4 vcas_r iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
+* The 2 um mirrors leak about 1 uA at fast and 85 C with their gates at ground,
+* so each leg has a short series switch that opens in power-down.
+XMN1 nbp iref vss vss sg13_lv_nmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=42.7u pd=42.7u
+XMN2 ncas_a iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
+XMN3 ncas_b iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
+XMN4 ncas_r iref vss vss sg13_lv_nmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=10.7u pd=5.36u
+XMW1 vbp pdb nbp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=20.7u pd=20.7u
+XMW2 vcas_a pdb ncas_a vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMW3 vcas_b pdb ncas_b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMW4 vcas_r pdb ncas_r vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * vbp replica: the unit cell at 200 uA / 47.2 uA = 4.24 units, cascoded like the array
 XMB src_r vbp vdd vdd sg13_lv_pmos w=50.85u l=0.5u ng=4 as=8.64p ad=8.64p ps=60u pd=60u

@@ -21,8 +21,9 @@ XRGA vb ga vss rhigh w=0.5u l=73.5u b=0
 XRGB vb gb vss rhigh w=0.5u l=73.5u b=0
 
 * vb tracks the switch threshold: rhigh divider stacked on a diode-connected switch replica
-XRD1 vdd vb vss rhigh w=0.5u l=220u b=0
-XRD2 vb vr vss rhigh w=0.5u l=99u b=0
+* 1.2 Mohm in all: 0.7 uA at fast, since the divider stays on in power-down
+XRD1 vdd vb vss rhigh w=0.5u l=440u b=0
+XRD2 vb vr vss rhigh w=0.5u l=198u b=0
 XMRP vr vr vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCVB vb vss cap_cmim w=26u l=26u
 
