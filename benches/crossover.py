@@ -19,12 +19,8 @@ for trim_code in (0, 128, 255):
     name = f"crossover_{trim_code}"
     stop = CYCLES * bench.PERIOD
     body = "\n".join([
-        bench.supplies(), bench.clock_sources(),
-        bench.static_gate_lines("a", 127, corner.vdd),
-        bench.static_gate_lines("b", 0, corner.vdd),
-        bench.trim_lines(trim_code, corner.vdd),
-        "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
-        bench.gate_preset(corner, trim_code),
+        bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
+                            bench.static_gate_lines("b", 0, corner.vdd), trim_code),
         "* switch replica for the threshold, source at the full-scale output level",
         "Vrs rs 0 0.15", "Vrd rd 0 {0.15 + 0.05}", "Vrg rg 0 0.6",
         f"Xreplica rd rg rs 0 sg13_lv_nmos w={SWITCH_WIDTH:g} l={SWITCH_LENGTH:g} ng=20 as=18.7p ad=17p ps=224u pd=204u",

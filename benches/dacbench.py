@@ -194,6 +194,14 @@ def gate_preset(corner, trim_code):
     return f".ic v(xdut.xmux.ga)={high:.4f} v(xdut.xmux.gb)={low:.4f} v(xdut.xmux.vb)={vb:.4f}"
 
 
+def whole_circuit(corner, lines_a, lines_b, trim_code, pd="0"):
+    """The circuit with its bench drive, the clock running, the gates preset and the detector idle."""
+    return "\n".join([
+        supplies(pd), clock_sources(), lines_a, lines_b, trim_lines(trim_code, corner.vdd),
+        "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(), gate_preset(corner, trim_code),
+    ])
+
+
 def emit(**figures):
     for name, value in figures.items():
         if value is None or not np.isfinite(value):

@@ -9,12 +9,8 @@ codes = [127, 0]
 stop = 2 * half * bench.PERIOD
 window = lambda first: f"from={(first + 3) * bench.PERIOD:.6g} to={(first + half) * bench.PERIOD:.6g}"
 body = "\n".join([
-    bench.supplies(), bench.clock_sources(),
-    bench.gate_lines("a", times, codes, corner.vdd),
-    bench.gate_lines("b", times, codes, corner.vdd),
-    bench.trim_lines(128, corner.vdd),
-    "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
-    bench.gate_preset(corner, 128),
+    bench.whole_circuit(corner, bench.gate_lines("a", times, codes, corner.vdd),
+                        bench.gate_lines("b", times, codes, corner.vdd), 128),
     ".save v(out_p) v(out_n)",
     f".tran 5p {stop:.6g} 0 10p",
     ".control", "run",

@@ -62,12 +62,8 @@ def run(corner, name, tone_bin, trim_code):
     launch_b = bench.launch_times("b", cycles)
     stop = cycles * bench.PERIOD
     body = "\n".join([
-        bench.supplies(), bench.clock_sources(),
-        bench.gate_lines("a", launch_a, repeat(np.roll(codes_a, -shift)), corner.vdd),
-        bench.gate_lines("b", launch_b, repeat(np.roll(codes_b, -shift)), corner.vdd),
-        bench.trim_lines(trim_code, corner.vdd),
-        "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
-        bench.gate_preset(corner, trim_code),
+        bench.whole_circuit(corner, bench.gate_lines("a", launch_a, repeat(np.roll(codes_a, -shift)), corner.vdd),
+                            bench.gate_lines("b", launch_b, repeat(np.roll(codes_b, -shift)), corner.vdd), trim_code),
         ".option method=gear",
         ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) i(vdd)",
         f".tran 5p {stop:.6g} 0 10p",

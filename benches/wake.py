@@ -14,13 +14,8 @@ EDGE = 1e-9
 corner = bench.Corner()
 stop = RELEASE + WAKE + WINDOW
 body = "\n".join([
-    bench.supplies(pd=f"pwl(0 0 {RUN_BEFORE:g} 0 {RUN_BEFORE + EDGE:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + EDGE:g} 0)"),
-    bench.clock_sources(),
-    bench.static_gate_lines("a", 127, corner.vdd),
-    bench.static_gate_lines("b", 0, corner.vdd),
-    bench.trim_lines(128, corner.vdd),
-    "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
-    bench.gate_preset(corner, 128),
+    bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd), bench.static_gate_lines("b", 0, corner.vdd),
+                        128, pd=f"pwl(0 0 {RUN_BEFORE:g} 0 {RUN_BEFORE + EDGE:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + EDGE:g} 0)"),
     ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb)",
     f".tran 5p {stop:.6g} 0 20p",
     ".control", "run",

@@ -27,7 +27,8 @@ XRD2 vb vr vss rhigh w=0.5u l=198u b=0
 XMRP vr vr vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCVB vb vss cap_cmim w=26u l=26u
 
-* triode switches, 100u/0.13u: about 8 ohm at typical
+* triode switches, 100u/0.13u: 7 ohm at 1.2 V of Vgs from the sizing tables'
+* Ron*W of 691 ohm*um, the gate load kept near 1 pF
 XSA1 a_p ga out_p vss sg13_lv_nmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=224u pd=204u
 XSA2 a_n ga out_n vss sg13_lv_nmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=224u pd=204u
 XSA3 a_p gb dump_p vss sg13_lv_nmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=224u pd=204u
@@ -64,7 +65,8 @@ XMP4B ng pd y4 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=3.4p ad=1.7p ps=23.4u pd=1
 XMN4A ng n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=0.68p ps=10.7u pd=4.68u
 XMN4B ng pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 120u/60u final stage: about 15 ohm into 1 pF for a 35 ps gate edge
+* 120u/60u final stage: about 15 ohm into 1 pF for a 35 ps gate edge, each
+* stage before it near fanout 4 (sizing tables, FO4 58 ps at typical)
 XMP5 out pg vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=22.1p ad=20.4p ps=264u pd=244u
 XMN5 out ng vss vss sg13_lv_nmos w=60u l=0.13u ng=12 as=11p ad=10.2p ps=144u pd=124u
 .ends mux_core_driver

@@ -27,7 +27,8 @@ XCWC vcas vdd cparasitic c=30f
 * One cell of the sub-DAC, units times the 47.2 uA unit. Every cell is its own
 * instance, so each draws its own mismatch.
 .subckt subdac_cell vdd vbp vcas sw_p sw_n out_p out_n units=1
-* 12u/0.5u a unit: 6 um2 for sigma(I)/I near 1%, Vdsat about 0.18 V
+* 12u/0.5u a unit: 6 um2, sigma(I)/I near 0.7 % from the sizing tables' PMOS
+* mismatch at gm/ID about 8, Vdsat about 0.2 V
 XMS src vbp vdd vdd sg13_lv_pmos w={12u*units} l=0.5u ng={units}
 + as={12u*0.34u*units} ad={12u*0.34u*units} ps={2*(12u+0.34u)*units} pd={2*(12u+0.34u)*units}
 * 12u/0.13u a unit: near weak inversion, saturated at about 0.12 V
