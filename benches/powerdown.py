@@ -33,8 +33,9 @@ def mean_current(name, body, extra_includes=()):
 
 # The analog blocks and the logic share only the supply and static nets in
 # power-down, so each runs in a deck of its own: together, the 2700 logic
-# transistors had to follow every edge of the 1 GHz clock, and the run took
-# over an hour. The trim pins hold the reset result that the logic shows.
+# transistors had to follow every edge of the 1 GHz clock, and the run did not
+# finish within the bench's 30 minutes. The trim pins hold the reset result
+# that the logic shows.
 analog = mean_current("powerdown_analog", "\n".join([
     bench.supplies(pd="{vdd}"), bench.clock_sources(),
     bench.static_gate_lines("a", 127, corner.vdd),

@@ -64,7 +64,6 @@ def run(corner, name, tone_bin, trim_code):
     body = "\n".join([
         bench.whole_circuit(corner, bench.gate_lines("a", launch_a, repeat(np.roll(codes_a, -shift)), corner.vdd),
                             bench.gate_lines("b", launch_b, repeat(np.roll(codes_b, -shift)), corner.vdd), trim_code),
-        ".option method=gear",
         ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) i(vdd)",
         f".tran 5p {stop:.6g} 0 10p",
         ".control", "run",
