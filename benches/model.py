@@ -34,6 +34,8 @@ SETTLED_PS = 0.3
 # run; the second run takes the slope measured by the first.
 DUTY_PER_CODE = 0.46e-3
 GATE_TOLERANCE = 5e-3
+# a second run starts from the first one's gate means
+PRESET_RUNS = 2
 # A gate's mean moves by about 1.035 of a change in its preset when it starts
 # high and by 0.965 when it starts low (typical and slow runs), because the
 # switches add gate capacitance while they are on.
@@ -217,9 +219,18 @@ def skew_figures(corner, levels, running, gates):
     for trim_code in TRIM_CODES:
         duty_a = duty_mid + slope * (trim_code - MID_CODE)
         shift_a = (offset_a + bench.COUPLING * vdd * (duty_a - duty_mid)) / GATE_FOLLOWS_HIGH
-        preset = gate_ic(ga0 - shift_a, gb0 - offset_b / GATE_FOLLOWS_LOW, vb)
-        means = skew_run(corner, trim_code, preset, duty_a, duty_b)
-        vout, drive_a, drive_b, gate_a, gate_b = means
+        preset_a, preset_b = ga0 - shift_a, gb0 - offset_b / GATE_FOLLOWS_LOW
+        for _ in range(PRESET_RUNS):
+            means = skew_run(corner, trim_code, gate_ic(preset_a, preset_b, vb), duty_a, duty_b)
+            vout, drive_a, drive_b, gate_a, gate_b = means
+            missed = (gate_a.mean() - vb, gate_b.mean() - vb)
+            if max(map(abs, missed)) <= GATE_TOLERANCE:
+                break
+            preset_a -= missed[0] / GATE_FOLLOWS_HIGH
+            preset_b -= missed[1] / GATE_FOLLOWS_LOW
+        else:
+            raise bench.BenchError(f"gate means at trim code {trim_code} are {missed[0] * 1e3:.1f} and "
+                                   f"{missed[1] * 1e3:.1f} mV off vb after {PRESET_RUNS} presets")
         per_output = [output_skew_ps(value, a_high, b_low) for value in vout]
         per_duty = [duty_skew_ps(mean_a, mean_b, vdd) for mean_a, mean_b in zip(drive_a, drive_b)]
         for label, values in (("output skew", per_output), ("driver duty", per_duty)):
@@ -228,10 +239,6 @@ def skew_figures(corner, levels, running, gates):
                                        "from one period to the next")
         output[trim_code] = output_skew_ps(vout.mean(), a_high, b_low)
         duty[trim_code] = duty_skew_ps(drive_a.mean(), drive_b.mean(), vdd)
-        missed = (gate_a.mean() - vb, gate_b.mean() - vb)
-        if max(map(abs, missed)) > GATE_TOLERANCE:
-            raise bench.BenchError(f"gate means at trim code {trim_code} are {missed[0] * 1e3:.1f} and "
-                                   f"{missed[1] * 1e3:.1f} mV off vb: the preset missed the running state")
         slope = (drive_a.mean() / vdd - duty_mid) / (trim_code - MID_CODE)
 
     low, high = TRIM_CODES

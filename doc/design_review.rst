@@ -93,5 +93,5 @@ The plan was read against the specification by reviewers who had no part in it. 
      - the CI log's run time; `make calibration` recorded in the README
    * - Crossed corners: each block's shortest bench at ss, 1.32 V, -20 C; ff, 1.08 V, 85 C; tt at -20 C and 85 C; ss with best-case and ff with worst-case passives.
      - moderate
-     - Nothing stopped working. The gate edge misses 35 ps at ss with best-case passives as it does at slow, and stands in signoff/pending with the slow corner (doc/crossed_corners.md).
+     - Nothing stopped working. At ss with best-case passives the smallest trim step is 0.347 ps of skew, just under the 0.35 ps floor of the trim budget (average 0.372 ps), and the gate edge is 44 ps as at slow, which stands in signoff/pending (doc/crossed_corners.md). The trim step has no row, so it is listed here and in the README.
      - `make crossed`, run outside CI
