@@ -20,7 +20,7 @@ tone: all
 	signoff sim $(CONFIG) sfdr_low --corner typ
 	$(PYTHON) tools/plot_spectrum.py $(TONE_RUN)/sfdr_low.txt --vectors "vout v(xdut.xmux.ga) v(xdut.xmux.gb)" \
 	  --plus vout --minus none --t0 $$(cat $(TONE_RUN)/sfdr_low.t0) --bin 7 \
-	  --title "tone near fs/16, typical, schematic" -o doc/spectrum_sfdr_low_typ.png
+	  --title "tone near fs/16, typical, extracted mux_core" -o doc/spectrum_sfdr_low_typ.png
 
 # longer runs kept out of CI, their figures recorded in the README
 EXTRA = benches/extra.toml
@@ -31,7 +31,7 @@ CROSSED_BENCHES = strongarm_offset detector clock_delay linearity gates fullscal
 sfdr-midcode: all
 	signoff sim $(EXTRA) sfdr_mid --corner typ
 
-# the full search on transistors at every corner, about 1.5 CPU hours each
+# the full search on transistors at every corner, more than 100 CPU minutes each
 calibration: all
 	signoff sim $(EXTRA) calibration --corner typ,slow,fast -j 3
 

@@ -1,6 +1,6 @@
 # wimpel-dac
 
-wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on sg13_lv devices and one supply of 1.08 to 1.32 V (-20 to 85 C). Two PMOS current-steering sub-DACs run at 1 GS/s each on opposite phases of a 1 GHz bench clock. A triode NMOS multiplexer puts the sub-DAC that has settled on the output for 500 ps while the other one takes its new code and dumps its switching transient into a matched rppd dummy load. The multiplexer gates are driven through capacitive level shifters, and a chopped duty detector with a successive-approximation search trims the falling edge of phase A so that both sub-DACs hold the output for the same time.
+wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on sg13_lv devices and one supply of 1.08 to 1.32 V (-20 to 85 C). Two PMOS current-steering sub-DACs run at 1 GS/s each on opposite phases of a 1 GHz bench clock. Each sub-DAC takes its code from a retimer clocked by its own phase, so the code changes only after its multiplexer switch has turned off. A triode NMOS multiplexer puts the sub-DAC that has settled on the output for 500 ps while the other one takes its new code and dumps its switching transient into a matched rppd dummy load. The multiplexer gates are driven through capacitive level shifters, and a chopped duty detector with a successive-approximation search trims the falling edge of phase A so that both sub-DACs hold the output for the same time.
 
 ```
   iref  pd                                        trim[7:0]   chop  cmp_clk    cmp
@@ -8,26 +8,28 @@ wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on 
  +--v----v--+  vbp, vcas_a/b               +----------v-+       |  +---v--------+--+
  | bias_gen |-------+----------+           | delay_trim |       |  |  strongarm    |
  +----------+       |          |           +------^-----+       |  +---^-------^---+
- a_p/a_n --> +------v----+ +---v-------+   ph_a   |         +---v----+-------+---+
-             | subdac  A | | subdac  B |<-- b_p/b_n         |  duty_filter      |
-             +--+-----+--+ +--+-----+--+      |             +---^-----------^---+
-                |     |       |     |    clock_buffer <-- clk_p/clk_n    |
-             +--v-----v-------v-----v--+      |  ph_b           drv_a   drv_b
+ a[10:0] -> retimer |  retimer <- b[10:0]  ph_a   |         +---v----+-------+---+
+             +------v----+ +---v-------+          |         |  duty_filter      |
+             | subdac  A | | subdac  B |          |         +---^-----------^---+
+             +--+-----+--+ +--+-----+--+     clock_buffer <-- clk_p/clk_n    |
+                |     |       |     |         |  ph_b           drv_a   drv_b
+             +--v-----v-------v-----v--+      |                    |       |
              | mux_core: drivers, level|<-----+-----+              |       |
              | shifters, 8 switches    |-----------------------------+-------+
              +--+------+------+------+-+
              out_p  out_n  dump_p dump_n --> dummy_load
 ```
 
-One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_dac.spice` only connects them. The calibration logic is `rtl/dac_cal.sv`, synthesised to the kit's cells by `synth/synth.py`. The design review is kept in `doc/design_review.rst`, the device tables that the sizes come from are in `doc/sizing.md` (made by `make tables`), and each design failure met so far has a short note in `doc/notes/`.
+One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_dac.spice` only connects them. mux_core is also drawn, by `layout/mux_core.py`, and every whole-circuit bench simulates its extracted netlist. The calibration logic is `rtl/dac_cal.sv`, synthesised to the kit's cells by `synth/synth.py`. The design review is kept in `doc/design_review.rst`, the device tables that the sizes come from are in `doc/sizing.md` (made by `make tables`), and each design failure met so far has a short note in `doc/notes/`.
 
 | Block | Job |
 |---|---|
-| bias_gen | Mirrors the 50 uA bench reference into vbp (a 200 uA replica leg) and two cascode lines. In power-down the reference is dumped and every bias line goes to vdd. |
+| bias_gen | Mirrors the 50 uA bench reference into vbp (a 200 uA replica leg) and two cascode lines, one for each sub-DAC. In power-down the reference is dumped and every bias line goes to vdd. |
+| retimer | One C2MOS flip-flop and switch driver a sub-DAC cell, clocked by the sub-DAC's phase after the trim. Its supply is switched off in power-down. |
 | subdac | 11 PMOS cells (four binary, seven unary of 16 units), 47.2 uA a unit, each cell its own instance. |
 | clock_buffer | Gates the differential clock with pd at the first gate and makes both phases in matched chains. Phase B passes a copy of delay_trim fixed at mid code. |
 | delay_trim | Delays only the falling edge of phase A by a bank of 255 half-step MOS capacitor units (0.36 to 0.46 ps of skew a full step over corners, from the clock_delay block bench). |
-| mux_core | Tri-state drivers, 4 pF coupling capacitors, an rhigh divider on a switch replica for vb, and eight 100u/0.13u triode switches. |
+| mux_core | Tri-state drivers, 4 pF coupling capacitors, an rhigh divider on a switch replica for vb, and eight 100u/0.13u triode switches. In power-down the driver outputs are held at vb. |
 | dummy_load | Two 25 ohm rppd resistors. |
 | duty_filter | Transmission-gate chopper at the drivers and a three-section rppd/cap_cmim ladder on each side. |
 | strongarm | StrongARM comparator with a NOR set-reset latch, 2 mV of offset sigma. |
@@ -35,48 +37,107 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/wimpel_dac.toml`, made by `.ci/run` in a fresh clone, on the schematic netlists, with estimated wire loads. No layout is drawn yet, so nothing is extracted, and the real-number model is not built, so no figure is from the model. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit efa883d, run on 2026-12-20 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Tone near fs/16, SFDR, trim at mid code (function_typ) | at least 40 dBc | 47.2 | | | met |
-| Tone near 0.445 fs, SFDR after calibration (sfdr) | at least 40 dBc | 40.2 | 36.8 | 49.5 | open at slow |
-| Trim code found by the calibration | | 166 | 165 | 187 | |
-| Same tone at mid code, no calibration (`make sfdr-midcode`) | | 28.4 | | | image at -28.4 dBc |
-| Supply power with the tone (power) | at most 45 mW | 19.9 | | | met |
-| Differential full scale (fullscale) | 270 to 330 mV | 301.8 | 286.0 | 314.8 | met |
-| INL before trim, worst of A and B over 16 samples (inl) | at most 0.5 LSB | 0.25 | | | met |
-| DNL before trim, same runs (dnl) | at most 0.5 LSB | 0.19 | | | met |
-| Power-down supply current, logic included (powerdown_current) | at most 5 uA | | | 4.24 | met |
-| Output error 200 ns after power-down release (wake) | at most 1 LSB | 0.034 | 0.073 | 0.023 | met |
-| Gate peak in the first 200 ns after release | at most 1.45 V | 1.16 | 1.13 | 1.18 | met |
-| Gate crossing above threshold plus source, trim 0, 128, 255 | at least 0.15 V | 0.51 | 0.44 | 0.57 | met |
-| Highest multiplexer gate voltage | at most 1.45 V | 1.21 | 1.18 | 1.25 | met |
-| Off-switch share of the sub-DAC current | at most 0.1 % | below 0.01 | below 0.01 | 0.010 | met |
-| Gate off to code launch (launch_early) | at least 30 ps | 44 | -144 | 170 | open |
-| Code launch to gate on (launch_late) | at least 250 ps | 238 | 403 | 157 | open |
-| Image after calibration, on the model (image) | at most -42 dBc | | | | model not built |
-| Residual skew after calibration, on the model (skew) | at most 1.5 ps | | | | model not built |
+<!-- results table: made by tools/results_table.py, do not edit by hand -->
 
-The off-switch share reads slightly negative at typical and slow (-0.008 % and -0.030 %), which is the noise of the measurement, so it is given as below 0.01 %. The power-down current splits into 2.47 uA for the analog blocks and 1.77 uA for the synthesised logic. The mid-code row comes from `make sfdr-midcode` on the same commit, a `signoff sim` run of the sfdr_mid bench at typical. Calibration moves the image from -28.4 dBc at mid code to -40.2 dBc. It does not reach the output's own image null, which a `signoff sim` tone run at a fixed code puts near code 180 (SFDR 50.3 dBc there), about 3 ps of skew from the code that the detector finds. That open item is described in `doc/notes/detector_offset.rst`.
+Figures from `.ci/run` on commit efa883d, in a fresh clone with an empty HOME, on 2026-12-20.
+
+| Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| wimpel_dac | sfdr | at least 40 dBc | 48.52 | 40.23 | 49.75 | schematic | met |
+| wimpel_dac | image | at most -42 dBc |  |  |  |  | not measured |
+| wimpel_dac | inl | at most 0.5 LSB | 0.2059 (16 samples, worst sample 1) |  |  | schematic | met |
+| wimpel_dac | dnl | at most 0.5 LSB | 0.209 (16 samples, worst sample 7) |  |  | schematic | met |
+| wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.75 | schematic | met |
+| wimpel_dac | wake | at most 1 LSB | 0.2068 | 0.2901 | 0.04256 | schematic | met |
+| wimpel_dac | power | at most 45 mW | 22.28 |  |  | schematic | met |
+| wimpel_dac | skew | at most 1.5 ps |  |  |  |  | not measured |
+| wimpel_dac | function_typ | at least 40 dBc | 48.17 |  |  | schematic | met |
+| wimpel_dac | fullscale | 270 to 330 mV | 301.8 | 285.8 | 314.7 | schematic | met |
+| wimpel_dac | sfdr_typ | at least 40 dBc | 48.52 |  |  | schematic | met |
+| wimpel_dac | model_sfdr_typ | at least 40 dBc |  |  |  |  | not measured (stretch) |
+| wimpel_dac | logic_failures | at most 0 |  |  |  |  | not measured |
+| wimpel_dac | logic_checks | at least 100 |  |  |  |  | not measured |
+| wimpel_dac | logic_reset | at most 0 |  |  |  |  | not measured |
+| wimpel_dac | flow_setup | at least 0 ns |  |  |  |  | not measured |
+| wimpel_dac | flow_hold | at least 0 ns |  |  |  |  | not measured |
+| wimpel_dac | flow_derate | at least 5 % |  |  |  |  | not measured |
+| wimpel_dac | flow_route | at most 0 |  |  |  |  | not measured |
+| wimpel_dac | sfdr_stretch | at least 46 dBc | 48.52 |  |  | schematic | met (stretch) |
+| wimpel_dac | sfdr_low_stretch | at least 46 dBc | 48.17 |  |  | schematic | met (stretch) |
+| wimpel_dac | crossover_margin | at least 0.15 V | 0.3296 | 0.2557 | 0.4923 | schematic | met |
+| wimpel_dac | gate_high | at most 1.45 V | 1.087 | 1.075 | 1.209 | schematic | met |
+| wimpel_dac | off_switch_share | at most 0.1 % | 0.0003161 | 0.0002998 | 0.003646 | schematic | met |
+| wimpel_dac | detector_offset | at most 0.5 ps | 0.6279 | 3.145 | 0.4471 | schematic | missed |
+| wimpel_dac | wake_pause | at most 1 LSB | 0.04506 | 0.1606 | 0.03765 | schematic | met |
+| wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.081 | 1.067 | 1.208 | schematic | met |
+| wimpel_dac | wake_gate_peak | at most 1.45 V | 1.149 | 1.066 | 1.258 | schematic | met |
+| wimpel_dac | code_after_off | at least 30 ps | 72.84 | 109 | 47.42 | schematic | met |
+| wimpel_dac | residue | at most 0.002 | 0.02011 | 0.03436 | 0.00839 | schematic | missed |
+| wimpel_dac | residue_diff | at most 0.001 | 0.009865 | 0.02149 | 0.003333 | schematic | missed |
+| wimpel_dac | data_margin | at least 150 ps | 298.2 | 313.5 | 207.4 | schematic | met |
+| wimpel_dac | gain_mismatch | at most 0.41 % | 0.6083 (16 samples, worst sample 12) |  |  | schematic | missed |
+| mux_core | gate_high | at most 1.45 V | 1.184 | 1.149 | 1.204 | layout | met |
+| mux_core | gate_edge | at most 35 ps | 30.39 | 44.56 | 23.97 | layout | missed |
+
+<!-- end of results table -->
+
+The model-side rows (image, skew, model_sfdr_typ and the goal model_agreement_db), the logic rows and the flow rows have no figure because the model, the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed.
+
+The sfdr bench takes its trim code from a short detector sweep and then runs the tone at that code and at one more, which puts the output's own image null on the trim axis. The same run gives:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Trim code from the detector sweep | 168 | 173 | 176 |
+| Image null of the output, from the two tones (code) | 170.7 | 186.1 | 173.9 |
+| Image after the sweep (dBc) | -52.3 | -40.2 | -56.3 |
+| SFDR of the tone's ideal 7-bit codes (dBc) | 50.9 | 50.9 | 50.9 |
+
+At typical and fast the largest spur is bin 43 rather than the image, 2.3 and 1.1 dB above the largest spur of the tone's ideal 7-bit codes. At slow the two nulls are 13.5 codes (3.1 ps) apart, and the image at the sweep's code leaves 0.2 dB on the sfdr row. The model bench's static run at slow, with no data moving, puts the output's null at code 170.5 and the driver-duty null at 169.6. The distance therefore comes from what the data does, which is the A/B difference of the step residues (residue_diff, doc/notes/detector_offset.rst and doc/notes/subdac_residue.rst). The gain mismatch of A and B comes from the two cascode generators (doc/notes/gain_mismatch.rst). The power-down current splits into 2.98 uA for the analog blocks and 1.77 uA for the synthesised logic.
+
+The model bench also gives the transistor figures that the model will take:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Raw skew at mid code (ps) | -8.83 | -6.93 | -9.17 |
+| Trim step, output skew a code (ps) | 0.209 | 0.163 | 0.190 |
+| Static output null and driver-duty null (code) | 170.2, 168.7 | 170.5, 169.6 | 176.4, 176.5 |
+| Comparator offset with no mismatch (mV) | 0.00 | 0.00 | 0.00 |
+| Filter settling (ns) and ripple (mV) | 62, 0.25 | 71, 0.13 | 52, 0.48 |
+| Detector gain (mV/ps) | 2.48 | 2.31 | 2.67 |
+
+The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was started on this commit's circuit at all three corners outside CI. None of the three runs had finished when this README was written. Each had used about 100 CPU minutes of its 1.46 us transient, part of it at the lowest priority behind CI, so no full-search codes are recorded, and the sweep codes above stand alone.
 
 ![Spectrum of the tone near fs/16 at typical](doc/spectrum_sfdr_low_typ.png)
 
-The spectrum above is the sfdr_low run of the same signoff run, plotted by `make tone`.
+The spectrum above is the sfdr_low run at typical of the same CI run, plotted by the plot step of `make tone`.
+
+## Layout
+
+![mux_core layout](doc/mux_core_layout.png)
+
+mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core (1113 fF of wiring). The kit's own KLayout LVS deck, run by `make klayout-lvs`, ends "Comparison mode: PASS (netlists match)" on the drawn core.
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, tt at -20 C and 85 C, ss with best-case passives and ff with worst-case passives (`make crossed`, table in `doc/crossed_corners.md`). No block stopped working. Two figures come close to a budget. At ss with best-case passives the smallest trim step is 0.347 ps of skew, under the trim budget's 0.35 ps floor, and the multiplexer gate edge is 44 ps, as it is at the slow corner, against 35 ps. The trim step has no row of its own, so it is listed here. The table was made again on this commit's circuit and gave the same figures.
 
 ## Running it
 
-Two commands do everything:
-
 | Command | What it does |
 |---|---|
-| `make tone` | Synthesises the logic, runs the tone near fs/16 on the whole circuit at the typical corner, and plots its spectrum to `doc/spectrum_sfdr_low_typ.png` |
-| `make test` | The test command: synthesis, the Python and RTL tests, then `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make test` | The test command: synthesis, the mux_core GDS, the Python and RTL tests, then `signoff run` on every configuration in `signoff/`, and the pending list |
+| `make tone` | Runs the tone near fs/16 on the whole circuit at typical and plots its spectrum to `doc/spectrum_sfdr_low_typ.png` |
+| `make calibration` | The full search, dac_cal in Icarus through d_cosim on the whole circuit, at every corner (kept out of CI) |
+| `make crossed` | Each block's shortest bench at the crossed corners, and `doc/crossed_corners.md` |
+| `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
+| `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`make sfdr-midcode` runs the tone near 0.445 fs at mid trim code with no calibration, to compare with the calibrated figure. `.ci/run` installs what the tests need and calls `make test`. The calibration transient of the sfdr bench (1.46 us of the clock path, multiplexer and detector with dac_cal in Icarus) takes about 30 CPU minutes a corner, so the whole signoff run takes about 40 minutes on 8 cores.
+`.ci/run` installs what the tests use (Icarus and make where missing, numpy, pytest, matplotlib and gdstk from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 4520 s (75 minutes) of wall time on 8 cores and 445 CPU minutes, the user and system time of `make test`. Both miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The three `make calibration` runs shared the machine at the lowest priority during that run. Where the CPU time goes has not been broken down by bench, though a process listing during the run showed each wake deck at about 20 CPU minutes.
 
-The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest and matplotlib.
+The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest, matplotlib and gdstk.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool. `signoff run signoff/wimpel_dac.toml` runs every bench at its corners and mismatch samples and holds each figure to the specification's limits, copied unchanged in `signoff/wimpel_dac.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, where each unmet row gives its best figure and its reason.
+`signoff` is the project's sign-off tool. `signoff run signoff/wimpel_dac.toml` runs every bench at its corners and mismatch samples and holds each figure to the specification's limits, copied unchanged in `signoff/wimpel_dac.limits.toml`, and `signoff run signoff/mux_core.toml` signs off the drawn core. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, where each unmet row gives its best figure and its reason.
