@@ -31,30 +31,24 @@ def limit_text(row):
     return f"at most {row['max']:g} {unit}".strip()
 
 
-def worst(row, values):
-    """The value furthest on the wrong side of the limit, with where it was."""
-    def badness(item):
-        value = item[1]
-        low = row.get("min", float("-inf"))
-        high = row.get("max", float("inf"))
-        return max(low - value, value - high)
-    return max(values, key=badness)
+def badness(row, value):
+    """How far a value lies on the wrong side of the row's limits; zero or less is met."""
+    return max(row.get("min", float("-inf")) - value, value - row.get("max", float("inf")))
 
 
-def read_values(paths):
-    """{row: [(where, value, netlist)]} from signoff's values.csv files."""
+def read_values(path):
+    """{row: [(where, value, netlist)]} from a signoff values.csv."""
     found = {}
-    for path in paths:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise ValueError(f"{path}: not a signoff values.csv")
-            for record in reader:
-                try:
-                    value = float(record["value"])
-                except ValueError as error:
-                    raise ValueError(f"{path}: unreadable value {record['value']!r}") from error
-                found.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a signoff values.csv")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError as error:
+                raise ValueError(f"{path}: unreadable value {record['value']!r}") from error
+            found.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
     return found
 
 
@@ -62,7 +56,7 @@ def cell(row, entries):
     """Worst figure of one corner, or of the samples, with its sample where there are several."""
     if not entries:
         return "", set()
-    where, value, netlist = worst(row, [(e[0], e[1], e[2]) for e in entries])
+    where, value, netlist = max(entries, key=lambda entry: badness(row, entry[1]))
     text = f"{value:.4g}"
     if len(entries) > 1:
         sample = re.search(r"sample (\d+)", where)
@@ -73,9 +67,7 @@ def cell(row, entries):
 def status(row, entries):
     if not entries:
         return "not measured"
-    values = [entry[1] for entry in entries]
-    met = all(row.get("min", float("-inf")) <= v <= row.get("max", float("inf")) for v in values)
-    return "met" if met else "missed"
+    return "met" if all(badness(row, entry[1]) <= 0 for entry in entries) else "missed"
 
 
 def table(pairs, run):
@@ -85,7 +77,7 @@ def table(pairs, run):
              "| Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for config, values in pairs:
-        found = read_values([values])
+        found = read_values(values)
         label = Path(config).stem
         for row in rows_of(config):
             entries = found.get(row["name"], [])
