@@ -117,7 +117,7 @@ The spectrum above is the sfdr_low run at typical of the same CI run, plotted by
 
 ![mux_core layout](doc/mux_core_layout.png)
 
-mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core (1113 fF of wiring). The kit's own KLayout LVS deck, run by `make klayout-lvs`, ends "Comparison mode: PASS (netlists match)" on the drawn core.
+mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core (1113 fF of wiring in the pex of the CI run named under Results). The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
 
 ## Crossed corners
 
