@@ -40,6 +40,9 @@ body = "\n".join([
     bench.supplies(), bench.clock_sources(),
     bench.static_gate_lines("a", 127, corner.vdd), bench.static_gate_lines("b", 0, corner.vdd),
     bench.dut(), bench.gate_preset(corner, 128), *logic_lines(),
+])
+body = "\n".join([
+    body, bench.nodeset(corner, body),
     # the search decides through a filter that settles in 80 ns, so a looser reltol costs little here
     ".option reltol=1e-3",
     ".save v(done) v(clipped) " + " ".join(f"v({node})" for node in TRIM),

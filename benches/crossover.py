@@ -68,6 +68,9 @@ def off_share(corner):
         f"Vclkn clkn_src 0 pwl(0 {{vdd}} {flip:.6g} {{vdd}} {flip + bench.CLOCK_EDGE:.6g} 0)",
         f"Rclkp clkp_src clk_p {bench.CLOCK_SOURCE_OHM}", f"Rclkn clkn_src clk_n {bench.CLOCK_SOURCE_OHM}",
         f".ic v(xdut.xmux.ga)={low} v(xdut.xmux.gb)={high} v(xdut.xmux.vb)={vb}",
+    ])
+    body = "\n".join([
+        body, bench.nodeset(corner, body),
         ".save v(out_n)",
         f".tran 5p {stop:.6g} 0 10p",
         ".control", "run",

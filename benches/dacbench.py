@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wimpel.spectrum import cell_states  # noqa: E402
+from wimpel.waveform import read_raw_last  # noqa: E402
 
 PERIOD = 1e-9
 DUTY = 0.49
@@ -185,6 +186,22 @@ def launch_times(side, cycles, start=0.0):
     return start + edge + CAPTURE - PERIOD / 2
 
 
+def ladder_preset(vdd, duty_a, duty_b):
+    """Duty filter nodes preset to the driver averages that reach them.
+
+    The filter loads the drivers, so a ladder left at its operating point
+    moves the driver means by some 1.3 mV (about two trim codes) over the
+    first 15 ns while it charges.
+    """
+    nodes = [f"v(xdut.xfilt.{node}_p)={vdd * duty_a:.4f}" for node in ("mid", "second")]
+    nodes += [f"v(xdut.xfilt.{node}_n)={vdd * duty_b:.4f}" for node in ("mid", "second")]
+    nodes += [f"v(xdut.lp_p)={vdd * duty_a:.4f}", f"v(xdut.lp_n)={vdd * duty_b:.4f}"]
+    return ".ic " + " ".join(nodes)
+
+
+_presets = {}
+
+
 def gate_preset(corner, trim_code):
     """Coupling capacitors preset to their running charge, from a power-down operating point.
 
@@ -195,6 +212,9 @@ def gate_preset(corner, trim_code):
     times the time drv_b spends high. Both drivers are high for about 0.62 of
     the period, because the phases overlap at both crossovers.
     """
+    key = (corner.folder, trim_code)
+    if key in _presets:
+        return _presets[key]
     body = "\n".join([supplies(pd="{vdd}"), clock_stopped(False), static_gate_lines("a", 0, corner.vdd),
                       static_gate_lines("b", 0, corner.vdd), trim_lines(trim_code, corner.vdd),
                       "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
@@ -207,18 +227,57 @@ def gate_preset(corner, trim_code):
     coupled = COUPLING * corner.vdd
     high = vb + coupled * (1 - DRIVER_DUTY)
     low = vb - coupled * DRIVER_DUTY
-    return f".ic v(xdut.xmux.ga)={high:.4f} v(xdut.xmux.gb)={low:.4f} v(xdut.xmux.vb)={vb:.4f}"
+    _presets[key] = f".ic v(xdut.xmux.ga)={high:.4f} v(xdut.xmux.gb)={low:.4f} v(xdut.xmux.vb)={vb:.4f}"
+    return _presets[key]
 
 
-def whole_circuit(corner, lines_a, lines_b, trim_code, pd="0", preset=None, chop="0"):
+def whole_circuit(corner, lines_a, lines_b, trim_code, pd="0", preset=None, chop="0", start=True):
     """The circuit with its bench drive, the clock running, the gates preset and the comparator idle.
 
-    preset takes the .ic line of an earlier gate_preset, which saves its operating point.
+    preset takes the .ic line of an earlier gate_preset, which saves its
+    operating point. start adds the running circuit's solution as a nodeset,
+    for a deck that starts with pd low.
     """
-    return "\n".join([
+    body = "\n".join([
         supplies(pd), clock_sources(), lines_a, lines_b, trim_lines(trim_code, corner.vdd),
         f"Vchop chop 0 {chop}", "Vcmpclk cmp_clk 0 0", dut(), preset or gate_preset(corner, trim_code),
     ])
+    return "\n".join([body, nodeset(corner, body)]) if start else body
+
+
+# operating point from a running solution
+
+_solutions = {}
+
+
+def running_solution(corner):
+    """Every node inside the circuit at the start of a running deck, A at 127 and B at 0, solved once a bench.
+
+    From nothing, the whole circuit's operating point takes about 600
+    iterations of gmin stepping (some 20 s). Started from this solution, a
+    deck of the same bench finds its own in a few dozen.
+    """
+    if corner.folder not in _solutions:
+        body = "\n".join([
+            supplies(), clock_sources(), static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
+            trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(), gate_preset(corner, 128),
+            ".tran 1p 1p", ".control", "run", "set filetype=ascii", "write running_op.raw", ".endc",
+        ])
+        ngspice(corner, "running_op", body)
+        state = read_raw_last(corner.folder / "running_op.raw")
+        _solutions[corner.folder] = {name: value for name, value in state.items()
+                                     if name.startswith("v(xdut.") and "#" not in name}
+    return _solutions[corner.folder]
+
+
+def nodeset(corner, body):
+    """.nodeset lines from the running solution for every node that the deck does not preset with .ic.
+
+    A nodeset only moves where Newton starts, so the deck's own operating point is unchanged.
+    """
+    preset = set(re.findall(r"(v\([^)]*\))=", " ".join(line for line in body.splitlines() if line.startswith(".ic"))))
+    names = [f"{name}={value:.6g}" for name, value in running_solution(corner).items() if name not in preset]
+    return "\n".join(".nodeset " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8))
 
 
 def emit(**figures):

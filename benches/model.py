@@ -73,14 +73,6 @@ def gate_ic(ga, gb, vb):
     return f".ic v(xdut.xmux.ga)={ga:.4f} v(xdut.xmux.gb)={gb:.4f} v(xdut.xmux.vb)={vb:.4f}"
 
 
-def ladder_ic(vdd, duty_a, duty_b):
-    """Filter nodes preset to the driver averages that reach them."""
-    nodes = [f"v(xdut.xfilt.{node}_p)={vdd * duty_a:.4f}" for node in ("mid", "second")]
-    nodes += [f"v(xdut.xfilt.{node}_n)={vdd * duty_b:.4f}" for node in ("mid", "second")]
-    nodes += [f"v(xdut.lp_p)={vdd * duty_a:.4f}", f"v(xdut.lp_n)={vdd * duty_b:.4f}"]
-    return ".ic " + " ".join(nodes)
-
-
 def retimer_ic(vdd, code_a, code_b):
     """Retimer storage nodes and switch gates holding a code, for the operating point.
 
@@ -152,7 +144,10 @@ def dc_run(corner, gates):
         f".ic v(xdut.xmux.ga)={{first*{on:.4f} + (1-first)*{off:.4f}}} "
         f"v(xdut.xmux.gb)={{first*{off:.4f} + (1-first)*{on:.4f}}} v(xdut.xmux.vb)={vb:.4f}",
         ".ic " + " ".join(nodes),
-        ladder_ic(vdd, DUTY_GUESS, DUTY_GUESS),
+        bench.ladder_preset(vdd, DUTY_GUESS, DUTY_GUESS),
+    ])
+    body = "\n".join([
+        body, bench.nodeset(corner, body),
         ".save v(out_p) v(out_n) v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)",
         ".control", *control, ".endc",
     ])
@@ -182,7 +177,7 @@ def skew_run(corner, trim_code, preset, duty_a, duty_b):
     body = "\n".join([
         bench.whole_circuit(corner, bench.static_gate_lines("a", FULL_SCALE, corner.vdd),
                             bench.static_gate_lines("b", 0, corner.vdd), trim_code, preset=preset),
-        ladder_ic(corner.vdd, duty_a, duty_b),
+        bench.ladder_preset(corner.vdd, duty_a, duty_b),
         retimer_ic(corner.vdd, FULL_SCALE, 0),
         ".save v(out_p) v(out_n) v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)",
         f".tran 5p {stop:.6g} 0 10p",

@@ -1,4 +1,4 @@
-"""Supply current after 1 us in power-down, bench and calibration clocks running, logic on the kit's cells."""
+"""Supply current in power-down, bench and calibration clocks running, logic on the kit's cells."""
 
 import os
 
@@ -6,7 +6,11 @@ import dacbench as bench
 
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LOGIC = bench.ROOT / "build" / "synth" / "dac_cal.spice"
-STOP = 1.1e-6
+# Each deck starts from its power-down operating point, so only the clocks'
+# share is left to settle. At fast, the mean over 150 to 250 ns came out 25 nA
+# (0.8 %) above the one over 1.0 to 1.1 us for the analog deck and 8 nA below
+# it for the logic, so the shorter run reads 17 nA high in all.
+STOP = 300e-9
 MID_CODE = 128
 trim = " ".join(f"trim{bit}" for bit in range(7, -1, -1))
 

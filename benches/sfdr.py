@@ -7,8 +7,8 @@ import numpy as np
 
 import dacbench as bench
 import tone
-from wimpel.sweep import SweepError, image_null, interpolate_null
-from wimpel.waveform import pulse_of, read_raw_last, read_wrdata
+from wimpel.sweep import SweepError, image_null, interpolate_null, search_code
+from wimpel.waveform import mean_over_periods, pulse_of, read_raw_last, read_wrdata
 
 FIRST_CODES = (64, 192)
 SECOND_TONE_STEP = 16
@@ -16,9 +16,11 @@ SECOND_TONE_STEP = 16
 # bench clocks are flat, so that no start-up cycle disturbs the filter.
 STATE_AT = 4.75e-9
 PHASE = STATE_AT % bench.PERIOD
-# the filter's slowest mode is about 13 ns, so 40 ns takes a 2 mV preset error under 0.1 mV
-READ_NS = 40
-REPLAY_NS = 100
+# From the replay's preset the reading moved by up to 0.84 mV and decayed with
+# the ladder's slowest mode (about 10 ns). At 30 ns it was within 0.07 mV of
+# its value at 40 ns at every corner, a tenth of a trim code.
+READ_NS = 30
+REPLAY_NS = 150
 SETTLED = 50e-6
 FILTER_NODES = ("v(xdut.xfilt.", "v(xdut.xcmp.", "v(xdut.lp_p)", "v(xdut.lp_n)")
 DRIVEN = re.compile(r"_src\)$|^v\((vdd|pd|chop|cmp_clk|trim\d)\)$")
@@ -54,20 +56,23 @@ def run_state(corner, code, preset):
     name = f"drivers_{code}"
     body = "\n".join([
         bench.whole_circuit(corner, *static_codes(corner), code, preset=preset),
+        bench.ladder_preset(corner.vdd, bench.DRIVER_DUTY, bench.DRIVER_DUTY),
         f".tran 5p {STATE_AT:.6g} {STATE_AT - 2 * bench.PERIOD:.6g} 10p",
         ".control", "run",
-        f"meas tran mean_a avg v(xdut.drv_a) from={STATE_AT - 2 * bench.PERIOD:.6g} to={STATE_AT:.6g}",
-        f"meas tran mean_b avg v(xdut.drv_b) from={STATE_AT - 2 * bench.PERIOD:.6g} to={STATE_AT:.6g}",
         f"wrdata {name}.txt v(xdut.drv_a) v(xdut.drv_b)",
         "set filetype=ascii",
         f"write {name}.raw",
         ".endc",
     ])
-    means = bench.need(bench.values(bench.ngspice(corner, name, body)), "mean_a", "mean_b")
+    bench.ngspice(corner, name, body)
     state = read_raw_last(corner.folder / f"{name}.raw")
     if abs(state["time"] - STATE_AT) > 1e-15:
         raise bench.BenchError(f"{name} ended at {state['time']:g} s")
     record = read_wrdata(corner.folder / f"{name}.txt", vectors=2)
+    # ngspice's meas avg runs on to the next output point, which on a driver
+    # edge put up to 3 mV into a mean, so the means of the last period are taken from the record
+    start = STATE_AT - bench.PERIOD
+    means = [mean_over_periods(record.time, values, start, bench.PERIOD, 1) for values in record.values]
     return means, record, state
 
 
@@ -158,8 +163,10 @@ def sweep(corner, preset):
     chop states on the whole circuit, and the null is moved from that code by
     the reading over the slope. The filter's gain over the driver means
     (about 1.04) changes the result by a few hundredths of a code there.
-    Returns the null, the applied code, whether the null fell off the range,
-    the output skew per code, and the filter reading in V.
+    The applied code is the one that dac_cal's two passes commit for the
+    nulls of the two chop states, an odd code within a code of the null.
+    Returns the null, the applied code, whether the search clipped, the
+    output skew per code, and the filter reading in V.
     """
     duty = {}
     for code in FIRST_CODES:
@@ -177,10 +184,10 @@ def sweep(corner, preset):
     if slope <= 0:
         raise bench.BenchError(f"the driver duty falls with the trim code ({slope:.3g} V a code)")
     null = near - reading / slope
+    code, clipped = search_code(near - straight / slope, near + swapped / slope)
     # skew is half the hold-time difference, and each code moves only drv_a's width
     skew_per_code = slope / corner.vdd * bench.PERIOD / 2
-    clipped = not 0 <= null <= 255
-    return null, int(np.clip(round(null), 0, 255)), clipped, skew_per_code, reading
+    return null, code, clipped, skew_per_code, reading
 
 
 corner = bench.Corner()

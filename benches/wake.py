@@ -15,14 +15,16 @@ STEADY_RELEASE = 1e-9
 MID_CODE = 128
 
 
-def run(corner, name, pd, stop, preset):
+def run(corner, name, pd, stop, preset, start=True):
     """One deck with static opposite codes: the differential output and both gates until stop."""
     body = "\n".join([
         bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
-                            bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=preset),
+                            bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=preset, start=start),
         ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb)",
-        # levels to a tenth of an LSB need no tighter tolerance, and a wake deck is 200 ns long
-        ".option reltol=1e-3",
+        # Levels to a tenth of an LSB need no tighter tolerances, and a wake deck
+        # is 200 ns long. trtol=20 takes 40 % of the iterations off and moved the
+        # running level by 0.05 LSB at typical.
+        ".option reltol=1e-3 trtol=20",
         f".tran 5p {stop:.6g} 0 20p",
         ".control", "run",
         "let vout = v(out_p) - v(out_n)",
@@ -71,7 +73,7 @@ elif case == "steady":
     release = STEADY_RELEASE
     steady_pd = f"pwl(0 {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
     time, vout, gate_a, gate_b = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
-                                     "* no preset: the run starts from the power-down operating point")
+                                     "* no preset: the run starts from the power-down operating point", start=False)
 else:
     raise SystemExit("wake.py takes the case: pause or steady")
 lsb = (before[0] - before[1]) / 127

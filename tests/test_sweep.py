@@ -2,7 +2,7 @@
 
 import pytest
 
-from wimpel.sweep import SweepError, image_null, interpolate_null
+from wimpel.sweep import SweepError, image_null, interpolate_null, search_code
 
 
 def line(null, slope, codes):
@@ -54,3 +54,21 @@ def test_image_null_sign_of_the_axis():
 def test_bad_images_raise(images):
     with pytest.raises(SweepError):
         image_null(images)
+
+
+@pytest.mark.parametrize("nulls, code", [((172.45, 172.45), 173), ((172.0, 173.9), 173), ((171.9, 172.1), 172),
+                                          ((168.3, 168.2), 169), ((176.05, 176.05), 177)])
+def test_search_code_takes_each_pass_down_to_an_even_code(nulls, code):
+    assert search_code(*nulls) == (code, False)
+    assert search_code(*nulls[::-1]) == (code, False)
+
+
+@pytest.mark.parametrize("nulls, code", [((-5, -3), 1), ((1.5, 40), 21), ((300, 260), 255), ((254.2, 100), 178)])
+def test_search_code_clips_at_either_end(nulls, code):
+    assert search_code(*nulls) == (code, True)
+
+
+@pytest.mark.parametrize("nulls", [(float("nan"), 172), (172, float("inf"))])
+def test_search_code_refuses_a_bad_null(nulls):
+    with pytest.raises(SweepError):
+        search_code(*nulls)

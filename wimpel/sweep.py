@@ -53,3 +53,18 @@ def image_null(images):
         raise SweepError("the image does not change with the code")
     along = (image_first * axis.conjugate()).real / abs(axis) ** 2
     return float(first - along)
+
+
+def search_code(null_straight, null_swapped):
+    """Trim code that dac_cal commits for the detector nulls of its two passes, and whether it clipped.
+
+    A pass tries even codes only (trim[0] is low) and keeps each bit while A
+    is not the wider, so it ends at the largest half code below its null. The
+    result is the sum of both halves plus one. The comparator is taken
+    without offset, as at a corner with no mismatch.
+    """
+    nulls = np.array([null_straight, null_swapped], dtype=float)
+    if not np.all(np.isfinite(nulls)):
+        raise SweepError("a null is not finite")
+    halves = np.clip(np.floor(nulls / 2), 0, 127).astype(int)
+    return int(halves.sum()) + 1, bool(np.any((halves == 0) | (halves == 127)))

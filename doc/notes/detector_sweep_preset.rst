@@ -4,3 +4,31 @@ Detector sweep points that start from the driver means
 The first detector sweep preset the three ladder nodes on each side to the mean of the driver that feeds them and read the filter's differential output after 8 ns. At typical (a hand run on the circuit before the retimers) it put the null at trim code 92, against 168 for the output. Two things were wrong with that start. The operating point has drv_a high and drv_b low, while at t = 0 of a running clock drv_a is still low for about 0.45 ns (the insertion delay) and drv_b still high. That first distorted cycle puts tens of millivolts into the first ladder section. A preset to the mean is also wrong at any given instant by the ripple of the first section, about 30 mV at mid_n. Both errors follow the drivers, so chopping does not cancel them, and they decay with the ladder's slowest mode of about 13 ns. A 100 ns run at code 64 passed through -13 mV at 8 ns on its way to -64 mV.
 
 A sweep point now continues from the full state of a short run, taken at 4.75 ns where both bench clocks are flat, with the clock restarted at that phase (the drivers then match the longer run within 0.06 ps). The ladder, the chopper and the comparator start from a replay of the filter alone, fed for 100 ns with trapezoids that have the recorded drivers' levels, edges and exact means. That replay still differs from the whole circuit by about 1.8 mV at code 166, so the reading on the whole circuit runs for 40 ns, three times the slowest mode, and the bench fails if the output still moves by more than 50 uV in its last 2 ns. In hand runs at typical on the circuit before the retimers, with the schematic multiplexer, the sweep read -0.60 mV at code 168, where 120 ns runs of the whole circuit at code 166 settled at -1.83 mV (straight) and +1.84 mV (swapped), which the slope of 0.61 mV a code carries to -0.62 mV at 168.
+
+Most of that 1.8 mV came from the short runs that feed the replay. Their ladder started at its operating point, and because the filter loads the drivers, the A/B difference of the driver means at code 173 fell from 4.2 mV at 3 ns to 3.0 mV at 15 ns (a 16 ns run at typical), against 2.7 mV on the continued deck, whose ladder was already running. The means were also taken with ngspice's `meas avg`, which runs its window on to the next output point. On a driver edge that adds up to 3 mV to a mean (a 49 % pulse of 1.2 V read 0.591 V instead of 0.588 V). The short runs now preset the ladder at the drivers' usual duty, and take each mean over the last whole period of the record.
+
+With both changes, a sweep run at every corner on the retimed circuit with the extracted multiplexer gave these readings on the whole circuit, each against its own value at 40 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Reading at 40 ns (mV), straight and swapped
+     - Largest distance on the way (mV)
+     - Distance at 30 ns (mV)
+   * - typical, 169
+     - +0.427, -0.419
+     - 0.66
+     - 0.066
+   * - slow, 171
+     - -0.700, +0.701
+     - 0.20
+     - 0.044
+   * - fast, 177
+     - +0.559, -0.559
+     - 0.84
+     - 0.043
+
+The reading now ends at 30 ns. The remaining error is about a tenth of a trim code, and the bench still fails if the output moves by more than 50 uV in the last 2 ns. The nulls of that run were codes 168.3, 172.4 and 176.0 at typical, slow and fast, against 168.2, 172.5 and 176.1 in the CI run on efa883d. The replay itself now runs for 150 ns, because at fast its filter still moved by 11 uV a period after 100 ns.
+
+The sweep applied the code nearest its null, which dac_cal cannot do. Each of its passes tries even codes only and ends at the largest one under the null of its chop state, and the committed result c1 + c2 + 1 is odd whenever both passes agree. With a comparator that has no offset, as at a corner without mismatch, any null from 172 to 174 gives 173. The sweep now applies the code that the two passes would commit for the nulls of its two chop states (wimpel.sweep.search_code). At slow the null sits near 172.5, where the nearest code was 172 in one run and 173 in another, and sfdr there is 39.6 dBc at 172 and 40.2 dBc at 173.

@@ -38,7 +38,7 @@ A single generator removes the line mismatch, because lines that carry no DC sit
      - Gain, worst of 16 (%)
      - Residue difference at slow
      - sfdr at slow (dBc)
-   * - none, a generator for each line (kept)
+   * - none, a generator for each line (before)
      - 0.61
      - 0.021
      - 40.2
@@ -50,7 +50,13 @@ A single generator removes the line mismatch, because lines that carry no DC sit
      - not run
      - 0.023
      - not run
+   * - 100 uA, about 5 kohm to each line (kept)
+     - 0.31
+     - 0.0215
+     - 39.6 at code 172, see below
 
-A 20 fC kick on vcas_a peaks at 19.7 mV there in all three. It peaks at 3.0 mV on vcas_b with the 1 kohm lines and 3.2 mV with the 250 ohm lines, against nothing with separate generators, and 1 ns later vcas_a is still 17.7, 11.1 and 4.3 mV off (separate, 1 kohm, 250 ohm). The stiffer the line, the larger the residue difference that moves the output's image null from the detector's (doc/notes/detector_offset.rst), and at slow the 1 kohm variant takes sfdr under its 40 dBc row. The separate generators are kept, and gain_mismatch stays open. The next variant to try is a shared generator behind lines that recover as slowly as the separate ones do.
+A 20 fC kick on vcas_a peaks at 19.7 mV there in all three. It peaks at 3.0 mV on vcas_b with the 1 kohm lines and 3.2 mV with the 250 ohm lines, against nothing with separate generators, and 1 ns later vcas_a is still 17.7, 11.1 and 4.3 mV off (separate, 1 kohm, 250 ohm). The stiffer the line, the larger the residue difference that moves the output's image null from the detector's (doc/notes/detector_offset.rst), and at slow the 1 kohm variant takes sfdr under its 40 dBc row.
 
-The second table comes from `signoff sim` runs on the extracted multiplexer: the model bench (16 samples, typical), and the crossover and sfdr benches at slow. The kick is a short deck of bias_gen alone with 1.5 pF on each line, at typical.
+The lines now have about 5 kohm each, so a line recovers from a kick as slowly as one with its own generator does, and the residue difference at slow is that of the separate generators. The worst gain mismatch is 0.31 % (sample 15), and the rows that the bias touches (wake and wake_pause at every corner, powerdown_current at fast) moved by at most 0.02 LSB and 0.02 uA. sfdr at slow read 39.6 dBc in that run, at trim code 172. Its detector null was at code 172.45, where the separate generators had it at 172.52 and took code 173 (40.2 dBc), so the two differ only in how the sweep rounded a null that sits half way between two codes. The sweep now commits the code that dac_cal's two passes would, which is 173 for any null from 172 to 174 (doc/notes/detector_sweep_preset.rst). The slow corner keeps only 0.2 dB on the sfdr row until the detector offset is mended.
+
+The second table comes from `signoff sim` runs on the extracted multiplexer: the model bench (16 samples, typical), and the crossover and sfdr benches at slow. The 5 kohm runs also ran wake and wake_pause at every corner and powerdown at fast. The kick is a short deck of bias_gen alone with 1.5 pF on each line, at typical.

@@ -24,7 +24,7 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 
 | Block | Job |
 |---|---|
-| bias_gen | Mirrors the 50 uA bench reference into vbp (a 200 uA replica leg) and two cascode lines, one for each sub-DAC. In power-down the reference is dumped and every bias line goes to vdd. |
+| bias_gen | Mirrors the 50 uA bench reference into vbp (a 200 uA replica leg) and one cascode bias, which reaches each sub-DAC through a line of its own behind about 5 kohm. In power-down the reference is dumped and every bias line goes to vdd. |
 | retimer | One C2MOS flip-flop and switch driver a sub-DAC cell, clocked by the sub-DAC's phase after the trim. Its supply is switched off in power-down. |
 | subdac | 11 PMOS cells (four binary, seven unary of 16 units), 47.2 uA a unit, each cell its own instance. |
 | clock_buffer | Gates the differential clock with pd at the first gate and makes both phases in matched chains. Phase B passes a copy of delay_trim fixed at mid code. |
