@@ -37,25 +37,25 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit efa883d, run on 2026-12-20 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit 862b3ad, run on 2026-12-20 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built.
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
-Figures from `.ci/run` on commit efa883d, in a fresh clone with an empty HOME, on 2026-12-20.
+Figures from `.ci/run` on commit 862b3ad, in a fresh clone with an empty HOME, on 2026-12-20.
 
 | Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| wimpel_dac | sfdr | at least 40 dBc | 48.52 | 40.23 | 49.75 | schematic | met |
+| wimpel_dac | sfdr | at least 40 dBc | 48.53 | 40.21 | 49.76 | schematic | met |
 | wimpel_dac | image | at most -42 dBc |  |  |  |  | not measured |
-| wimpel_dac | inl | at most 0.5 LSB | 0.2059 (16 samples, worst sample 1) |  |  | schematic | met |
-| wimpel_dac | dnl | at most 0.5 LSB | 0.209 (16 samples, worst sample 7) |  |  | schematic | met |
-| wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.75 | schematic | met |
-| wimpel_dac | wake | at most 1 LSB | 0.2068 | 0.2901 | 0.04256 | schematic | met |
-| wimpel_dac | power | at most 45 mW | 22.28 |  |  | schematic | met |
+| wimpel_dac | inl | at most 0.5 LSB | 0.1748 (16 samples, worst sample 10) |  |  | schematic | met |
+| wimpel_dac | dnl | at most 0.5 LSB | 0.1649 (16 samples, worst sample 1) |  |  | schematic | met |
+| wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.768 | schematic | met |
+| wimpel_dac | wake | at most 1 LSB | 0.2261 | 0.2939 | 0.02417 | schematic | met |
+| wimpel_dac | power | at most 45 mW | 22.3 |  |  | schematic | met |
 | wimpel_dac | skew | at most 1.5 ps |  |  |  |  | not measured |
-| wimpel_dac | function_typ | at least 40 dBc | 48.17 |  |  | schematic | met |
-| wimpel_dac | fullscale | 270 to 330 mV | 301.8 | 285.8 | 314.7 | schematic | met |
-| wimpel_dac | sfdr_typ | at least 40 dBc | 48.52 |  |  | schematic | met |
+| wimpel_dac | function_typ | at least 40 dBc | 48.15 |  |  | schematic | met |
+| wimpel_dac | fullscale | 270 to 330 mV | 302.2 | 286.2 | 315.1 | schematic | met |
+| wimpel_dac | sfdr_typ | at least 40 dBc | 48.53 |  |  | schematic | met |
 | wimpel_dac | model_sfdr_typ | at least 40 dBc |  |  |  |  | not measured (stretch) |
 | wimpel_dac | logic_failures | at most 0 |  |  |  |  | not measured |
 | wimpel_dac | logic_checks | at least 100 |  |  |  |  | not measured |
@@ -64,20 +64,20 @@ Figures from `.ci/run` on commit efa883d, in a fresh clone with an empty HOME, o
 | wimpel_dac | flow_hold | at least 0 ns |  |  |  |  | not measured |
 | wimpel_dac | flow_derate | at least 5 % |  |  |  |  | not measured |
 | wimpel_dac | flow_route | at most 0 |  |  |  |  | not measured |
-| wimpel_dac | sfdr_stretch | at least 46 dBc | 48.52 |  |  | schematic | met (stretch) |
-| wimpel_dac | sfdr_low_stretch | at least 46 dBc | 48.17 |  |  | schematic | met (stretch) |
-| wimpel_dac | crossover_margin | at least 0.15 V | 0.3296 | 0.2557 | 0.4923 | schematic | met |
+| wimpel_dac | sfdr_stretch | at least 46 dBc | 48.53 |  |  | schematic | met (stretch) |
+| wimpel_dac | sfdr_low_stretch | at least 46 dBc | 48.15 |  |  | schematic | met (stretch) |
+| wimpel_dac | crossover_margin | at least 0.15 V | 0.3298 | 0.2556 | 0.4921 | schematic | met |
 | wimpel_dac | gate_high | at most 1.45 V | 1.087 | 1.075 | 1.209 | schematic | met |
-| wimpel_dac | off_switch_share | at most 0.1 % | 0.0003161 | 0.0002998 | 0.003646 | schematic | met |
-| wimpel_dac | detector_offset | at most 0.5 ps | 0.6279 | 3.145 | 0.4471 | schematic | missed |
-| wimpel_dac | wake_pause | at most 1 LSB | 0.04506 | 0.1606 | 0.03765 | schematic | met |
-| wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.081 | 1.067 | 1.208 | schematic | met |
-| wimpel_dac | wake_gate_peak | at most 1.45 V | 1.149 | 1.066 | 1.258 | schematic | met |
+| wimpel_dac | off_switch_share | at most 0.1 % | 0.0003163 | 0.000301 | 0.003643 | schematic | met |
+| wimpel_dac | detector_offset | at most 0.5 ps | 0.6281 | 3.116 | 0.439 | schematic | missed |
+| wimpel_dac | wake_pause | at most 1 LSB | 0.04233 | 0.1722 | 0.02731 | schematic | met |
+| wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.08 | 1.067 | 1.204 | schematic | met |
+| wimpel_dac | wake_gate_peak | at most 1.45 V | 1.146 | 1.066 | 1.253 | schematic | met |
 | wimpel_dac | code_after_off | at least 30 ps | 72.84 | 109 | 47.42 | schematic | met |
-| wimpel_dac | residue | at most 0.002 | 0.02011 | 0.03436 | 0.00839 | schematic | missed |
-| wimpel_dac | residue_diff | at most 0.001 | 0.009865 | 0.02149 | 0.003333 | schematic | missed |
+| wimpel_dac | residue | at most 0.002 | 0.02022 | 0.03483 | 0.008435 | schematic | missed |
+| wimpel_dac | residue_diff | at most 0.001 | 0.009778 | 0.02154 | 0.003398 | schematic | missed |
 | wimpel_dac | data_margin | at least 150 ps | 298.2 | 313.5 | 207.4 | schematic | met |
-| wimpel_dac | gain_mismatch | at most 0.41 % | 0.6083 (16 samples, worst sample 12) |  |  | schematic | missed |
+| wimpel_dac | gain_mismatch | at most 0.41 % | 0.3089 (16 samples, worst sample 15) |  |  | schematic | met |
 | mux_core | gate_high | at most 1.45 V | 1.184 | 1.149 | 1.204 | layout | met |
 | mux_core | gate_edge | at most 35 ps | 30.39 | 44.56 | 23.97 | layout | missed |
 
@@ -85,26 +85,27 @@ Figures from `.ci/run` on commit efa883d, in a fresh clone with an empty HOME, o
 
 The model-side rows (image, skew, model_sfdr_typ and the goal model_agreement_db), the logic rows and the flow rows have no figure because the model, the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed.
 
-The sfdr bench takes its trim code from a short detector sweep and then runs the tone at that code and at one more, which puts the output's own image null on the trim axis. The same run gives:
+The sfdr bench takes its trim code from a short detector sweep and then runs the tone at that code and at one more, which puts the output's own image null on the trim axis. The sweep applies the code that dac_cal's two chopped passes would commit for the nulls it reads, an odd code within one code of the null. The same run gives:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Trim code from the detector sweep | 168 | 173 | 176 |
+| Null of the detector sweep (code) | 168.2 | 172.4 | 175.9 |
+| Trim code applied | 169 | 173 | 175 |
 | Image null of the output, from the two tones (code) | 170.7 | 186.1 | 173.9 |
-| Image after the sweep (dBc) | -52.3 | -40.2 | -56.3 |
+| Image at the applied code (dBc) | -54.5 | -40.2 | -59.5 |
 | SFDR of the tone's ideal 7-bit codes (dBc) | 50.9 | 50.9 | 50.9 |
 
-At typical and fast the largest spur is bin 43 rather than the image, 2.3 and 1.1 dB above the largest spur of the tone's ideal 7-bit codes. At slow the two nulls are 13.5 codes (3.1 ps) apart, and the image at the sweep's code leaves 0.2 dB on the sfdr row. The model bench's static run at slow, with no data moving, puts the output's null at code 170.5 and the driver-duty null at 169.6. The distance therefore comes from what the data does, which is the A/B difference of the step residues (residue_diff, doc/notes/detector_offset.rst and doc/notes/subdac_residue.rst). The gain mismatch of A and B comes from the two cascode generators (doc/notes/gain_mismatch.rst). The power-down current splits into 2.98 uA for the analog blocks and 1.77 uA for the synthesised logic.
+At typical and fast the largest spur is bin 43 rather than the image, 2.3 and 1.1 dB above the largest spur of the tone's ideal 7-bit codes. At slow the two nulls are 13.7 codes (3.1 ps) apart, and the image at the applied code leaves 0.2 dB on the sfdr row. There the sweep's null sits half way between codes 172 and 173, and code 172 would give 39.6 dBc (doc/notes/detector_sweep_preset.rst). The model bench's static run at slow, with no data moving, puts the output's null at code 170.4 and the driver-duty null at 169.5. The distance therefore comes from what the data does, which is the A/B difference of the step residues (residue_diff, doc/notes/detector_offset.rst and doc/notes/subdac_residue.rst). The gain mismatch of A and B came from a cascode generator for each sub-DAC, and one generator now feeds both lines (doc/notes/gain_mismatch.rst). The power-down bench averages the supply current from 200 to 300 ns after it starts at the power-down operating point. The current splits into 3.01 uA for the analog blocks and 1.76 uA for the synthesised logic.
 
 The model bench also gives the transistor figures that the model will take:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Raw skew at mid code (ps) | -8.83 | -6.93 | -9.17 |
+| Raw skew at mid code (ps) | -8.84 | -6.90 | -9.18 |
 | Trim step, output skew a code (ps) | 0.209 | 0.163 | 0.190 |
-| Static output null and driver-duty null (code) | 170.2, 168.7 | 170.5, 169.6 | 176.4, 176.5 |
+| Static output null and driver-duty null (code) | 170.2, 168.8 | 170.4, 169.5 | 176.4, 176.5 |
 | Comparator offset with no mismatch (mV) | 0.00 | 0.00 | 0.00 |
-| Filter settling (ns) and ripple (mV) | 62, 0.25 | 71, 0.13 | 52, 0.48 |
+| Filter settling (ns) and ripple (mV) | 61, 0.25 | 72, 0.13 | 52, 0.48 |
 | Detector gain (mV/ps) | 2.48 | 2.31 | 2.67 |
 
 The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was started on this commit's circuit at all three corners outside CI. None of the three runs had finished when this README was written. Each had used about 100 CPU minutes of its 1.46 us transient, part of it at the lowest priority behind CI, so no full-search codes are recorded, and the sweep codes above stand alone.
@@ -121,7 +122,7 @@ mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gds
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, tt at -20 C and 85 C, ss with best-case passives and ff with worst-case passives (`make crossed`, table in `doc/crossed_corners.md`). No block stopped working. Two figures come close to a budget. At ss with best-case passives the smallest trim step is 0.347 ps of skew, under the trim budget's 0.35 ps floor, and the multiplexer gate edge is 44 ps, as it is at the slow corner, against 35 ps. The trim step has no row of its own, so it is listed here. The table was made again on this commit's circuit and gave the same figures.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, tt at -20 C and 85 C, ss with best-case passives and ff with worst-case passives (`make crossed`, table in `doc/crossed_corners.md`). No block stopped working. Two figures come close to a budget. At ss with best-case passives the smallest trim step is 0.347 ps of skew, under the trim budget's 0.35 ps floor, and the multiplexer gate edge is 44 ps, as it is at the slow corner, against 35 ps. The trim step has no row of its own, so it is listed here. After the cascode bias changed, the two benches that hold bias_gen (fullscale and linearity) were run again at every crossing on commit 862b3ad, and their figures moved by at most 0.6 mV of swing and 0.002 LSB. The other four benches hold no block that changed, and their rows are from the earlier run.
 
 ## Running it
 
@@ -134,7 +135,23 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, numpy, pytest, matplotlib and gdstk from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 4520 s (75 minutes) of wall time on 8 cores and 445 CPU minutes, the user and system time of `make test`. Both miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The three `make calibration` runs shared the machine at the lowest priority during that run. Where the CPU time goes has not been broken down by bench, though a process listing during the run showed each wake deck at about 20 CPU minutes.
+`.ci/run` installs what the tests use (Icarus and make where missing, numpy, pytest, matplotlib and gdstk from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 3723 s (62 minutes) of wall time on 8 cores and 372 CPU minutes, the user and system time of `make test`, while the three `make calibration` runs shared the machine at the lowest priority. Both still miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core):
+
+| Bench | Decks | Minutes |
+|---|---:|---:|
+| sfdr | 30 | 113.5 |
+| model | 117 | 96.5 |
+| wake_pause | 9 | 44.4 |
+| wake | 12 | 43.5 |
+| crossover | 21 | 19.5 |
+| fullscale | 9 | 12.9 |
+| powerdown | 2 | 9.6 |
+| sfdr_low | 3 | 8.9 |
+| gates | 3 | 3.7 |
+| linearity | 16 | 2.3 |
+| all | 222 | 354.8 |
+
+Against the run on efa883d (445 CPU minutes), each whole-circuit deck now starts its operating point from a solution of the running circuit that the bench solves once, which saves about 20 s of gmin stepping a deck. The wake decks run with trtol=20, the power-down decks stop at 300 ns instead of 1.1 us, and the detector readings end at 30 ns instead of 40 ns. What is left is simulated time that the rows ask for: 200 ns after release in each wake deck, two 72 ns tones and two 30 ns readings a corner in the sfdr bench, and seven short decks at each of 16 mismatch samples and three corners in the model bench. The whole circuit has about 940 transistors, 300 of them the fingers of the extracted multiplexer, and costs 4 to 15 CPU seconds a simulated nanosecond (reltol 1e-3 and 1e-4), so these decks alone need more than 150 minutes.
 
 The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest, matplotlib and gdstk.
 
