@@ -151,7 +151,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | linearity | 16 | 2.3 |
 | all | 222 | 354.8 |
 
-Against the run on efa883d (445 CPU minutes), each whole-circuit deck now starts its operating point from a solution of the running circuit that the bench solves once, which saves about 20 s of gmin stepping a deck. The wake decks run with trtol=20, the power-down decks stop at 300 ns instead of 1.1 us, and the detector readings end at 30 ns instead of 40 ns. What is left is simulated time that the rows ask for: 200 ns after release in each wake deck, two 72 ns tones and two 30 ns readings a corner in the sfdr bench, and seven short decks at each of 16 mismatch samples and three corners in the model bench. The whole circuit has about 940 transistors, 300 of them the fingers of the extracted multiplexer, and costs 4 to 15 CPU seconds a simulated nanosecond (reltol 1e-3 and 1e-4), so these decks alone need more than 150 minutes.
+Against the run on efa883d (445 CPU minutes), each whole-circuit deck now starts its operating point from a solution of the running circuit that the bench solves once, which saves about 20 s of gmin stepping a deck. The wake decks run with trtol=20, the power-down decks stop at 300 ns instead of 1.1 us, and the detector readings end at 30 ns instead of 40 ns. What is left is simulated time that the rows ask for: 200 ns after release in each wake deck, two 72 ns tones and two 30 ns readings a corner in the sfdr bench, and six or seven short decks at each of 16 mismatch samples and three corners in the model bench. The whole circuit has about 940 transistors, 300 of them the fingers of the extracted multiplexer, and costs 4 to 15 CPU seconds a simulated nanosecond (reltol 1e-3 and 1e-4), so these decks alone need more than 150 minutes.
 
 The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest, matplotlib and gdstk.
 
