@@ -31,7 +31,7 @@ CROSSED_BENCHES = strongarm_offset detector clock_delay linearity gates fullscal
 sfdr-midcode: all
 	signoff sim $(EXTRA) sfdr_mid --corner typ
 
-# the full search on transistors at every corner, more than 100 CPU minutes each
+# the full search on transistors at every corner, more than 196 CPU minutes each
 calibration: all
 	signoff sim $(EXTRA) calibration --corner typ,slow,fast -j 3
 

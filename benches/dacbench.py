@@ -271,9 +271,11 @@ def running_solution(corner):
 
 
 def nodeset(corner, body):
-    """.nodeset lines from the running solution for every node that the deck does not preset with .ic.
+    """.nodeset lines from the running solution for every node that body does not preset with .ic.
 
-    A nodeset only moves where Newton starts, so the deck's own operating point is unchanged.
+    A nodeset only moves where Newton starts, so the deck's own operating
+    point is unchanged. An .ic line added to the deck after this still holds
+    its node, over the nodeset.
     """
     preset = set(re.findall(r"(v\([^)]*\))=", " ".join(line for line in body.splitlines() if line.startswith(".ic"))))
     names = [f"{name}={value:.6g}" for name, value in running_solution(corner).items() if name not in preset]

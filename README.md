@@ -108,7 +108,7 @@ The model bench also gives the transistor figures that the model will take:
 | Filter settling (ns) and ripple (mV) | 61, 0.25 | 72, 0.13 | 52, 0.48 |
 | Detector gain (mV/ps) | 2.48 | 2.31 | 2.67 |
 
-The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was started on this commit's circuit at all three corners outside CI. None of the three runs had finished when this README was written. Each had used about 100 CPU minutes of its 1.46 us transient, part of it at the lowest priority behind CI, so no full-search codes are recorded, and the sweep codes above stand alone.
+The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was run at all three corners outside CI, on commit 74a2679, whose circuit differs from this one only in its cascode generators (one for each line, at the same voltage when nothing mismatches). None of the three runs finished its 1.46 us transient. Each stopped at the bench's 240-minute limit after about 196 CPU minutes. For an hour of that time the runs sat at the lowest priority behind the CI run named above and got almost no CPU. No full-search codes are recorded, so the sweep codes above stand alone. The limit is now 600 minutes.
 
 ![Spectrum of the tone near fs/16 at typical](doc/spectrum_sfdr_low_typ.png)
 
