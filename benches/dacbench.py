@@ -259,8 +259,8 @@ def running_solution(corner):
     """
     if corner.folder not in _solutions:
         body = "\n".join([
-            supplies(), clock_sources(), static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
-            trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(), gate_preset(corner, 128),
+            whole_circuit(corner, static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd), 128,
+                          start=False),
             ".tran 1p 1p", ".control", "run", "set filetype=ascii", "write running_op.raw", ".endc",
         ])
         ngspice(corner, "running_op", body)
