@@ -11,14 +11,19 @@ include make/measure.mk
 include make/logic.mk
 include make/layout.mk
 
-.PHONY: all tone test signoff pending sfdr-midcode calibration crossed clean
+.PHONY: all python-packages tone test signoff pending sfdr-midcode calibration crossed clean
 
 # the logic on the kit's cells for the power-down bench, and compiled for d_cosim
 all: synth build/cosim/dac_cal.vvp
 
-tone: all
+# the Python packages of requirements.txt, where missing
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tone: python-packages
+	$(MAKE) all
 	signoff sim $(CONFIG) sfdr_low --corner typ
-	$(PYTHON) tools/plot_spectrum.py $(TONE_RUN)/sfdr_low.txt --vectors "vout v(xdut.xmux.ga) v(xdut.xmux.gb)" \
+	$(PYTHON) tools/plot_spectrum.py $(TONE_RUN)/sfdr_low.txt --vectors "vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)" \
 	  --plus vout --minus none --t0 $$(cat $(TONE_RUN)/sfdr_low.t0) --bin 7 \
 	  --title "tone near fs/16, typical, extracted mux_core" -o doc/spectrum_sfdr_low_typ.png
 
@@ -46,7 +51,8 @@ crossed: all
 # every configuration in signoff/, whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all test-python rtl-test
+test: python-packages
+	$(MAKE) all test-python rtl-test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 

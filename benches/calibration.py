@@ -39,7 +39,7 @@ link.symlink_to(VVP)
 body = "\n".join([
     bench.supplies(), bench.clock_sources(),
     bench.static_gate_lines("a", 127, corner.vdd), bench.static_gate_lines("b", 0, corner.vdd),
-    bench.dut(), bench.gate_preset(corner, 128), *logic_lines(),
+    bench.dut(), bench.gate_preset(corner, 128).ic, *logic_lines(),
 ])
 body = "\n".join([
     body, bench.nodeset(corner, body),

@@ -1,12 +1,10 @@
 """Multiplexer crossover and retimed code changes at trim codes 0, mid and maximum."""
 
-import re
-
 import numpy as np
 
 import dacbench as bench
 import tone
-from wimpel.retiming import code_after_off, data_margin, residue_figures, step_residues
+from wimpel.retiming import code_after_off, data_margin, overlaps, residue_figures, step_residues
 from wimpel.waveform import crossings, read_wrdata
 
 SWITCH_WIDTH = 100e-6
@@ -56,11 +54,8 @@ def off_share(corner):
     """
     flip = SHARE_HELD
     stop = 2 * SHARE_HELD
-    held = re.search(r"v\(xdut\.xmux\.ga\)=(\S+) v\(xdut\.xmux\.gb\)=(\S+) v\(xdut\.xmux\.vb\)=(\S+)",
-                     bench.gate_preset(corner, 128))
-    if not held:
-        raise bench.BenchError("the gate preset has no ga, gb and vb")
-    high, low, vb = held.groups()
+    preset = bench.gate_preset(corner, 128)
+    high, low, vb = (f"{value:.6f}" for value in (preset.gate_a, preset.gate_b, preset.vb))
     body = "\n".join([
         bench.supplies(), bench.static_gate_lines("a", 0, corner.vdd), bench.static_gate_lines("b", 127, corner.vdd),
         bench.trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
@@ -85,12 +80,14 @@ def off_share(corner):
 corner = bench.Corner()
 threshold, on_level = thresholds(corner)
 figures = {name: [] for name in ("margin", "high", "after_off", "residue", "residue_diff", "data")}
+crossovers = {}
 figures["share"] = [off_share(corner)]
 for trim_code in (0, 128, 255):
     name = f"crossover_{trim_code}"
     stop = (CYCLES + 0.5) * bench.PERIOD
     launches = {side: bench.launch_times(side, CYCLES) for side in SIDES}
     vectors = ["v(out_p)", "v(out_n)", "v(xdut.xmux.ga)", "v(xdut.xmux.gb)", "v(xdut.dump_p)", "v(xdut.dump_n)",
+               "v(xdut.xmux.vb)",
                *(f"v(xdut.xret{side}.{clock})" for side in SIDES for clock in ("ckd", "ckb")),
                *(f"v({node})" for side in SIDES for node in switch_gates(side))]
     body = "\n".join([
@@ -100,17 +97,23 @@ for trim_code in (0, 128, 255):
         f".tran 5p {stop:.6g} 0 10p",
         ".control", "run",
         "set wr_singlescale",
+        "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(vectors),
         ".endc",
     ])
     bench.ngspice(corner, name, body)
     record = read_wrdata(corner.folder / f"{name}.txt", vectors=len(vectors), singlescale=True)
     time = record.time
-    out_p, _, gate_a, gate_b, dump_p, dump_n = record.values[:6]
-    clocks = {side: record.values[6 + 2 * index:8 + 2 * index] for index, side in enumerate(SIDES)}
-    gates = {"a": record.values[10:10 + 2 * bench.CELLS], "b": record.values[10 + 2 * bench.CELLS:]}
+    out_p, _, gate_a, gate_b, dump_p, dump_n, vb = record.values[:7]
+    clocks = {side: record.values[7 + 2 * index:9 + 2 * index] for index, side in enumerate(SIDES)}
+    gates = {"a": record.values[11:11 + 2 * bench.CELLS], "b": record.values[11 + 2 * bench.CELLS:]}
     multiplexer = {"a": gate_a, "b": gate_b}
     settled = SETTLED * bench.PERIOD
+    bench.check_gates(name, record, settled, int((stop - settled) / bench.PERIOD))
+
+    # both switches on: incoming gate rising through threshold to the outgoing one falling through it
+    crossovers[f"overlap_ab_{trim_code}_ps"] = overlaps(time, gate_b, gate_a, on_level, settled).mean() * 1e12
+    crossovers[f"overlap_ba_{trim_code}_ps"] = overlaps(time, gate_a, gate_b, on_level, settled).mean() * 1e12
 
     # gate crossings, where one switch hands the output to the other
     events = crossings(time, gate_a - gate_b, 0.0)
@@ -154,4 +157,5 @@ for trim_code in (0, 128, 255):
 
 bench.emit(margin_v=min(figures["margin"]), gate_high_v=max(figures["high"]), off_share_pct=max(figures["share"]),
            code_after_off_ps=min(figures["after_off"]) * 1e12, residue=max(figures["residue"]),
-           residue_diff=max(figures["residue_diff"]), data_margin_ps=min(figures["data"]) * 1e12)
+           residue_diff=max(figures["residue_diff"]), data_margin_ps=min(figures["data"]) * 1e12, **crossovers,
+           **bench.gate_figures())

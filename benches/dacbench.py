@@ -6,13 +6,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dataclasses import dataclass
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from wimpel.gates import GateError, check_offsets, gate_offsets, next_preset, worst  # noqa: E402
 from wimpel.spectrum import cell_states  # noqa: E402
-from wimpel.waveform import read_raw_last  # noqa: E402
+from wimpel.waveform import mean_over_periods, pulse_of, read_raw_last, read_wrdata  # noqa: E402
 
 PERIOD = 1e-9
 DUTY = 0.49
@@ -199,48 +202,319 @@ def ladder_preset(vdd, duty_a, duty_b):
     return ".ic " + " ".join(nodes)
 
 
+# Running state of the gates and the duty filter. Both drivers are high for
+# about 0.62 of the period, because the phases overlap at both crossovers,
+# and a gate sees about 0.88 of its driver's swing: the first guess only.
+PRESET_RUN = 2.75e-9
+# The preset runs take reltol 1e-3 whatever their deck runs with: at 1e-4
+# both gate means came out 0.15 mV higher, and the driver and output means
+# moved by under 0.2 mV, alike at both trim codes.
+PRESET_OPTIONS = ".option reltol=1e-3"
+PRESET_TOLERANCE = 0.1e-3
+PRESET_RUNS = 4
+# a gate's mean moves by about these shares of a change in its preset, gate A
+# starting high and gate B low, because the switches add gate charge while on
+FOLLOWS = (1.035, 0.965)
+DUTY_PER_CODE = 0.46e-3
+
+
+@dataclass
+class Preset:
+    """Gate, vb and ladder levels at t = 0 that the circuit itself runs with, and the run that showed it."""
+
+    code: int
+    gate_a: float
+    gate_b: float
+    vb: float
+    duty_a: float
+    duty_b: float
+    vdd: float
+    means: dict = None
+    record: object = None
+    state: dict = None
+
+    @property
+    def ic(self):
+        gates = f".ic v(xdut.xmux.ga)={self.gate_a:.6f} v(xdut.xmux.gb)={self.gate_b:.6f} v(xdut.xmux.vb)={self.vb:.6f}"
+        return "\n".join(["* gates and duty filter at their own running state", gates,
+                          ladder_preset(self.vdd, self.duty_a, self.duty_b)])
+
+
+def ic_lines(values):
+    names = [f"{name}={value:.7g}" for name, value in values.items()]
+    return "\n".join(".ic " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8))
+
+
+REPLAY = 150e-9
+# a filter still moving by this much a period has not reached its own steady state
+REPLAY_DRIFT = 10e-6
+
+
+def filter_state(corner, name, record, start, stop=REPLAY, chops=(False, True)):
+    """Duty filter nodes in both chop states at stop, fed the recorded drivers until they repeat.
+
+    The filter and the comparator run alone. Each driver is replayed as a
+    trapezoid with the levels, edges and exact mean of its period from start
+    in the record, which keeps ngspice's breakpoints to four a period. Time
+    zero of the replay is start in the record, so stop picks the phase.
+    """
+    sources, means = [], []
+    for side in ("a", "b"):
+        driver = record[f"v(xdut.drv_{side})"]
+        pulse = pulse_of(record.time, driver, start, PERIOD)
+        means.append(mean_over_periods(record.time, driver, start, PERIOD, 1))
+        sources.append(f"Vdrv{side} drv_{side} 0 {pulse.source()}")
+    # the straight instance xs has chop low, the swapped one xw chop high
+    instances = {False: ("xs", means[0], means[1], "0"), True: ("xw", means[1], means[0], "{vdd}")}
+    presets, circuit = {}, []
+    for chop in chops:
+        instance, level_p, level_n, chop_level = instances[chop]
+        for side, value in (("p", level_p), ("n", level_n)):
+            for node in ("mid", "second"):
+                presets[f"v({instance}.{node}_{side})"] = value
+            presets[f"v({instance}_{side})"] = value
+        circuit += [f"Vchop{instance} chop_{instance} 0 {chop_level}",
+                    f"{instance} vdd 0 pd drv_a drv_b chop_{instance} {instance}_p {instance}_n duty_filter",
+                    f"xc{instance[1]} vdd 0 pd cmp_clk {instance}_p {instance}_n cmp_{instance} strongarm"]
+    watched = instances[chops[0]][0]
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vcmpclk cmp_clk 0 0",
+        *sources, *circuit,
+        ic_lines(presets),
+        f".tran 5p {stop:.6g} {stop - 2 * PERIOD:.6g} 50p",
+        ".control", "run",
+        f"let straight = v({watched}_p) - v({watched}_n)",
+        f"meas tran drift_before avg straight from={stop - 2 * PERIOD:.6g} to={stop - PERIOD:.6g}",
+        f"meas tran drift_after avg straight from={stop - PERIOD:.6g} to={stop:.6g}",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+    ])
+    before, after = need(values(ngspice(corner, name, body)), "drift_before", "drift_after")
+    if abs(after - before) > REPLAY_DRIFT:
+        raise BenchError(f"{name}: the filter still moves by {abs(after - before) * 1e6:.1f} uV a period")
+    state = read_raw_last(corner.folder / f"{name}.raw")
+    nodes = {}
+    for chop in chops:
+        instance = instances[chop][0]
+        nodes[chop] = {}
+        for key, value in state.items():
+            if key.startswith(f"v({instance}.") and "#" not in key:
+                nodes[chop]["v(xdut.xfilt." + key[len(instance) + 3:]] = value
+            elif key.startswith(f"v(xc{instance[1]}.") and "#" not in key:
+                nodes[chop]["v(xdut.xcmp." + key[len(instance) + 4:]] = value
+            elif key == f"v({instance}_p)":
+                nodes[chop]["v(xdut.lp_p)"] = value
+            elif key == f"v({instance}_n)":
+                nodes[chop]["v(xdut.lp_n)"] = value
+    return nodes
+
+
+_vb = {}
 _presets = {}
 
 
-def gate_preset(corner, trim_code):
-    """Coupling capacitors preset to their running charge, from a power-down operating point.
+def divider_vb(corner):
+    """vb from the power-down operating point, where no gate current flows."""
+    if corner.folder not in _vb:
+        body = "\n".join([supplies(pd="{vdd}"), clock_stopped(False), static_gate_lines("a", 0, corner.vdd),
+                          static_gate_lines("b", 0, corner.vdd), trim_lines(128, corner.vdd),
+                          "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
+                          ".control", "op", "print v(xdut.xmux.vb)", ".endc"])
+        text = ngspice(corner, "preset_op", body)
+        match = re.search(r"v\(xdut\.xmux\.vb\)\s*=\s*(\S+)", text)
+        if not match:
+            raise BenchError("the preset run printed no vb")
+        _vb[corner.folder] = float(match[1])
+    return _vb[corner.folder]
 
-    The gate bias has a time constant of about 1 us, so a bench that started
-    from an unbiased capacitor would spend microseconds settling. The op run
-    finds vb. At t = 0 phase A is high, so gate A starts at vb plus the coupled
-    swing times the time drv_a spends low, and gate B at vb minus the swing
-    times the time drv_b spends high. Both drivers are high for about 0.62 of
-    the period, because the phases overlap at both crossovers.
-    """
-    key = (corner.folder, trim_code)
-    if key in _presets:
-        return _presets[key]
-    body = "\n".join([supplies(pd="{vdd}"), clock_stopped(False), static_gate_lines("a", 0, corner.vdd),
-                      static_gate_lines("b", 0, corner.vdd), trim_lines(trim_code, corner.vdd),
-                      "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
-                      ".control", "op", "print v(xdut.xmux.vb)", ".endc"])
-    text = ngspice(corner, "preset_op", body)
-    match = re.search(r"v\(xdut\.xmux\.vb\)\s*=\s*(\S+)", text)
-    if not match:
-        raise BenchError("the preset run printed no vb")
-    vb = float(match[1])
+
+def first_guess(corner, trim_code):
+    """At t = 0 phase A is high: gate A sits above its mean by the coupled swing times the time drv_a is low."""
+    vb = divider_vb(corner)
     coupled = COUPLING * corner.vdd
-    high = vb + coupled * (1 - DRIVER_DUTY)
-    low = vb - coupled * DRIVER_DUTY
-    _presets[key] = f".ic v(xdut.xmux.ga)={high:.4f} v(xdut.xmux.gb)={low:.4f} v(xdut.xmux.vb)={vb:.4f}"
-    return _presets[key]
+    return Preset(trim_code, vb + coupled * (1 - DRIVER_DUTY), vb - coupled * DRIVER_DUTY, vb,
+                  DRIVER_DUTY, DRIVER_DUTY, corner.vdd)
+
+
+def neighbour_guess(corner, known, trim_code):
+    """From the nearest code already found, moving gate A and drv_a's duty with the code.
+
+    The slopes are those between the two nearest codes where two are known.
+    """
+    codes = sorted(known, key=lambda code: abs(code - trim_code))
+    nearest = known[codes[0]]
+    gate_slope, duty_slope = -COUPLING * corner.vdd * DUTY_PER_CODE, DUTY_PER_CODE
+    if len(codes) > 1:
+        other = known[codes[1]]
+        gate_slope = (other.gate_a - nearest.gate_a) / (other.code - nearest.code)
+        duty_slope = (other.duty_a - nearest.duty_a) / (other.code - nearest.code)
+    step = trim_code - nearest.code
+    return Preset(trim_code, nearest.gate_a + gate_slope * step, nearest.gate_b, nearest.vb,
+                  nearest.duty_a + duty_slope * step, nearest.duty_b, corner.vdd)
+
+
+def preset_run(corner, preset, name):
+    """Static opposite codes, A at 127 and B at 0, from a preset: means of the last period and the state at its end."""
+    body = "\n".join([
+        whole_circuit(corner, static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
+                      preset.code, preset=preset.ic),
+        PRESET_OPTIONS,
+        f".tran 5p {PRESET_RUN:.6g} {PRESET_RUN - PERIOD - 0.1e-9:.6g} 10p",
+        ".control", "run",
+        "let vout = v(out_p) - v(out_n)",
+        "set wr_vecnames",
+        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb) v(xdut.drv_a) v(xdut.drv_b)",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+    ])
+    ngspice(corner, name, body)
+    state = read_raw_last(corner.folder / f"{name}.raw")
+    if abs(state["time"] - PRESET_RUN) > 1e-15:
+        raise BenchError(f"{name} ended at {state['time']:g} s")
+    record = read_wrdata(corner.folder / f"{name}.txt", vectors=6)
+    start = PRESET_RUN - PERIOD
+    keys = ("vout", "gate_a", "gate_b", "vb", "drive_a", "drive_b")
+    means = {key: mean_over_periods(record.time, values, start, PERIOD, 1) for key, values in zip(keys, record.values)}
+    return means, record, state
+
+
+def gate_preset(corner, trim_code):
+    """Gates, vb and duty filter preset to the running state at this corner and trim code.
+
+    The gate bias takes about 1 us and the ladder 60 to 80 ns, far longer
+    than a bench runs, so both start preset. Each gate must start where its
+    mean over a period equals vb, which depends on the corner, the trim code
+    and the coupled gate charge, so short runs with static opposite codes
+    find it: each one moves the presets by what the last missed, until both
+    gate means are within PRESET_TOLERANCE of vb. The ladder takes the driver
+    means of the run before.
+    """
+    known = _presets.setdefault(corner.folder, {})
+    if trim_code in known:
+        return known[trim_code]
+    if known:
+        preset = neighbour_guess(corner, known, trim_code)
+    else:
+        preset = first_guess(corner, trim_code)
+    history = ([], [])
+    for run in range(PRESET_RUNS):
+        name = f"preset_{trim_code}_{run}"
+        means, record, state = preset_run(corner, preset, name)
+        offsets = (means["gate_a"] - means["vb"], means["gate_b"] - means["vb"])
+        print(f"{name}: gates {offsets[0] * 1e3:+.3f} and {offsets[1] * 1e3:+.3f} mV off vb", file=sys.stderr)
+        preset.means, preset.record, preset.state = means, record, state
+        if max(map(abs, offsets)) <= PRESET_TOLERANCE:
+            known[trim_code] = preset
+            return preset
+        history[0].append((preset.gate_a, offsets[0]))
+        history[1].append((preset.gate_b, offsets[1]))
+        preset = Preset(trim_code, next_preset(history[0], FOLLOWS[0]), next_preset(history[1], FOLLOWS[1]),
+                        preset.vb, means["drive_a"] / corner.vdd, means["drive_b"] / corner.vdd, corner.vdd)
+    raise BenchError(f"gate means at trim code {trim_code} still {offsets[0] * 1e3:.3f} and "
+                     f"{offsets[1] * 1e3:.3f} mV off vb after {PRESET_RUNS} runs")
+
+
+# Retimer storage nodes, each with whether it follows the data bit or its
+# inverse: master output m, slave outputs y_p and y_n.
+RETIMER_NODES = (("m", False), ("y_p", True), ("y_n", False))
+HELD_TOLERANCE = 20e-6
+HELD_TIME = 20e-12
+
+
+def held_levels(corner, preset, states, name="held"):
+    """Differential output with the clock held, each state an operating point.
+
+    states maps a name to (phase A on, bit of A, bit of B), every cell of a
+    sub-DAC at that bit. The gate on the output starts at the running high
+    level of the preset and the other at its low level, for A and B alike,
+    and the retimers hold the codes. Each state runs for HELD_TIME and must
+    not move by more than HELD_TOLERANCE.
+    """
+    vdd = corner.vdd
+    nodes = []
+    for side in ("a", "b"):
+        for cell in range(CELLS):
+            for node, follows in RETIMER_NODES:
+                level = f"bit_{side}" if follows else f"(1-bit_{side})"
+                nodes.append(f"v(xdut.xret{side}.x{cell}.{node})={{vdd*{level}}}")
+            nodes += [f"v(xdut.{side}_p{cell})={{vdd*(1-bit_{side})}}", f"v(xdut.{side}_n{cell})={{vdd*bit_{side}}}"]
+    on, off = preset.gate_a, preset.gate_b
+    control = []
+    for state, (phase_a, bit_a, bit_b) in states.items():
+        control += [f"alterparam on_a={int(phase_a)}", f"alterparam bit_a={bit_a}", f"alterparam bit_b={bit_b}",
+                    "reset", f"tran 2p {HELD_TIME:g} 0 2p",
+                    "let vout = v(out_p) - v(out_n)",
+                    f"meas tran {state}_early avg vout from=0 to={HELD_TIME / 2:g}",
+                    f"meas tran {state} avg vout from={HELD_TIME / 2:g} to={HELD_TIME:g}"]
+    body = "\n".join([
+        ".param on_a=1 bit_a=1 bit_b=0",
+        supplies(),
+        "Vclkp clk_p 0 {vdd*on_a}", "Vclkn clk_n 0 {vdd*(1-on_a)}",
+        *(f"V{side}{cell} {side}{cell} 0 {{vdd*bit_{side}}}" for side in ("a", "b") for cell in range(CELLS)),
+        trim_lines(preset.code, vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
+        f".ic v(xdut.xmux.ga)={{on_a*{on:.6f} + (1-on_a)*{off:.6f}}} "
+        f"v(xdut.xmux.gb)={{on_a*{off:.6f} + (1-on_a)*{on:.6f}}} v(xdut.xmux.vb)={preset.vb:.6f}",
+        ".ic " + " ".join(nodes),
+        ladder_preset(vdd, preset.duty_a, preset.duty_b),
+    ])
+    body = "\n".join([body, nodeset(corner, body), ".save v(out_p) v(out_n)", ".control", *control, ".endc"])
+    text = ngspice(corner, name, body)
+    if "IC on non-existent node" in text:
+        raise BenchError("a held state presets a node that the circuit does not have (retimer changed?)")
+    found = values(text)
+    levels = {}
+    for state in states:
+        early, level = need(found, f"{state}_early", state)
+        if abs(level - early) > HELD_TOLERANCE:
+            raise BenchError(f"{state} moved by {(level - early) * 1e6:.1f} uV within its held state")
+        levels[state] = level
+    return levels
+
+
+_gate_offsets = []
+
+
+GATES = ("v(xdut.xmux.ga)", "v(xdut.xmux.gb)", "v(xdut.xmux.vb)")
+
+
+def check_gates(name, record, start, count):
+    """Gate means of a deck's own record against its vb; a preset that missed the running state stops the bench.
+
+    The record must carry the vectors named in GATES.
+    """
+    offsets = gate_offsets(record.time, *(record[vector] for vector in GATES), start, PERIOD, count)
+    print(f"{name}: gate means {offsets[0] * 1e3:+.3f} and {offsets[1] * 1e3:+.3f} mV off vb", file=sys.stderr)
+    _gate_offsets.append(offsets)
+    try:
+        check_offsets(*offsets)
+    except GateError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return offsets
+
+
+def gate_figures():
+    """The worst gate offset of each gate over every deck checked, in mV."""
+    if not _gate_offsets:
+        raise BenchError("no deck checked its gate means")
+    return {"ga_mean_mv": worst(offset[0] for offset in _gate_offsets) * 1e3,
+            "gb_mean_mv": worst(offset[1] for offset in _gate_offsets) * 1e3}
 
 
 def whole_circuit(corner, lines_a, lines_b, trim_code, pd="0", preset=None, chop="0", start=True):
     """The circuit with its bench drive, the clock running, the gates preset and the comparator idle.
 
-    preset takes the .ic line of an earlier gate_preset, which saves its
-    operating point. start adds the running circuit's solution as a nodeset,
-    for a deck that starts with pd low.
+    preset takes .ic lines of the deck's own; by default the gates and the
+    duty filter start from gate_preset at the deck's trim code.
+    start adds the running circuit's solution as a nodeset, for a deck that
+    starts with pd low.
     """
+    if preset is None:
+        preset = gate_preset(corner, trim_code).ic
     body = "\n".join([
         supplies(pd), clock_sources(), lines_a, lines_b, trim_lines(trim_code, corner.vdd),
-        f"Vchop chop 0 {chop}", "Vcmpclk cmp_clk 0 0", dut(), preset or gate_preset(corner, trim_code),
+        f"Vchop chop 0 {chop}", "Vcmpclk cmp_clk 0 0", dut(), preset,
     ])
     return "\n".join([body, nodeset(corner, body)]) if start else body
 
@@ -260,7 +534,7 @@ def running_solution(corner):
     if corner.folder not in _solutions:
         body = "\n".join([
             whole_circuit(corner, static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd), 128,
-                          start=False),
+                          preset=first_guess(corner, 128).ic, start=False),
             ".tran 1p 1p", ".control", "run", "set filetype=ascii", "write running_op.raw", ".endc",
         ])
         ngspice(corner, "running_op", body)

@@ -1,46 +1,19 @@
 """Transistor figures for the real-number model: gain match, skew and trim step, comparator offset, duty filter."""
 
 import os
-import re
 
 import numpy as np
 
 import dacbench as bench
 from wimpel.model_inputs import duty_skew_ps, line, null_code, output_skew_ps, ripple, settling_time, swings
 from wimpel.skew import gain_mismatch
-from wimpel.spectrum import cell_states
 from wimpel.waveform import WaveformError, mean_over_periods, read_wrdata
 
 PERIOD = bench.PERIOD
-FULL_SCALE = 127
 MID_CODE = 128
 TRIM_CODES = (64, 192)
-
-# DC run: four held-clock states, then three running periods for the driver duty
-RUNNING = 3
-STATE_TIME = 100e-12
-LEVEL_TOLERANCE = 20e-6
-DUTY_GUESS = 0.6
-
-# Retimer storage nodes at t = 0, each with whether it follows the data bit
-# or its inverse: master output m, slave outputs y_p and y_n.
-RETIMER_NODES = (("m", False), ("y_p", True), ("y_n", False))
-
-# skew runs
-SKEW_START = 2
-SKEW_PERIODS = 2
-SETTLED_PS = 0.3
-# Driver duty per trim code, used once to preset the gate of the first skew
-# run; the second run takes the slope measured by the first.
-DUTY_PER_CODE = 0.46e-3
-GATE_TOLERANCE = 5e-3
-# a second run starts from the first one's gate means
-PRESET_RUNS = 2
-# A gate's mean moves by about 1.035 of a change in its preset when it starts
-# high and by 0.965 when it starts low (typical and slow runs), because the
-# switches add gate capacitance while they are on.
-GATE_FOLLOWS_HIGH = 1.035
-GATE_FOLLOWS_LOW = 0.965
+# held states: phase A on the output, and the bits of A and B
+HELD = {"a_high": (True, 1, 0), "b_low": (False, 1, 0), "a_low": (True, 0, 1), "b_high": (False, 0, 1)}
 
 # comparator offset search
 SEARCH_RANGE = 0.04
@@ -61,180 +34,18 @@ SETTLE_TOLERANCE = 0.3e-3
 RIPPLE_PERIODS = 10
 
 
-def ic_values(line_text):
-    """Node voltages of an .ic line, by the node's last name."""
-    found = {name: float(value) for name, value in re.findall(r"v\([\w.]*?(\w+)\)=(\S+)", line_text)}
-    if not {"ga", "gb", "vb"} <= found.keys():
-        raise bench.BenchError(f"the gate preset is incomplete: {line_text}")
-    return found
+def skew_figures(corner, levels, presets):
+    """Output skew and driver duty at two trim codes, from the static runs that set each code's gate preset.
 
-
-def gate_ic(ga, gb, vb):
-    return f".ic v(xdut.xmux.ga)={ga:.4f} v(xdut.xmux.gb)={gb:.4f} v(xdut.xmux.vb)={vb:.4f}"
-
-
-def retimer_ic(vdd, code_a, code_b):
-    """Retimer storage nodes and switch gates holding a code, for the operating point.
-
-    At t = 0 the slave of A and the master of B are opaque, so their nodes
-    would float in the operating point and the first capture edges would then
-    kick vcas_a and vcas_b by some 300 mV, which takes nanoseconds to recover.
+    Each run holds A at 127 and B at 0 with its gates on their own running
+    means, and its last period gives the mean output and driver levels.
     """
-    nodes = []
-    for side, code in (("a", code_a), ("b", code_b)):
-        for cell, bit in enumerate(cell_states(code)):
-            nodes += [f"v(xdut.xret{side}.x{cell}.{node})={vdd * (bit if follows else 1 - bit):g}"
-                      for node, follows in RETIMER_NODES]
-            nodes += [f"v(xdut.{side}_p{cell})={vdd * (1 - bit):g}", f"v(xdut.{side}_n{cell})={vdd * bit:g}"]
-    return ".ic " + " ".join(nodes)
-
-
-def checked(text):
-    """A log in which every preset found its node."""
-    if "IC on non-existent node" in text:
-        raise bench.BenchError("a preset names a node that the circuit does not have (retimer changed?)")
-    return text
-
-
-# DC levels
-
-def dc_run(corner, gates):
-    """Output levels with the clock held, A then B on the output at full scale + and -, then a few running periods.
-
-    Each held state is an operating point with the retimers and gates preset,
-    run for a few steps. The running periods give the driver averages and
-    gate offsets at mid code that the skew runs need for their presets.
-    """
-    vdd = corner.vdd
-    # Both sub-DACs see the same on and off gate levels, because a higher off
-    # level leaks more of the other sub-DAC into the output at fast (0.08 %).
-    on, off, vb = gates["ga"], gates["gb"], gates["vb"]
-    fall = bench.DUTY * PERIOD - bench.CLOCK_EDGE / 2
-    low = (1 - bench.DUTY) * PERIOD - bench.CLOCK_EDGE
-    edges = f"{fall:.6g} {bench.CLOCK_EDGE:.6g} {bench.CLOCK_EDGE:.6g} {low:.6g} {PERIOD:.6g}"
-    nodes = []
-    for side in ("a", "b"):
-        for cell in range(bench.CELLS):
-            for node, follows in RETIMER_NODES:
-                level = f"bit_{side}" if follows else f"(1-bit_{side})"
-                nodes.append(f"v(xdut.xret{side}.x{cell}.{node})={{vdd*{level}}}")
-            nodes += [f"v(xdut.{side}_p{cell})={{vdd*(1-bit_{side})}}", f"v(xdut.{side}_n{cell})={{vdd*bit_{side}}}"]
-    states = {"a_high": (1, 1, 1, 0), "b_low": (0, 0, 1, 0), "a_low": (1, 1, 0, 1), "b_high": (0, 0, 0, 1)}
-    control = []
-    for name, (first, second, bit_a, bit_b) in states.items():
-        control += [f"alterparam first={first}", f"alterparam second={second}",
-                    f"alterparam bit_a={bit_a}", f"alterparam bit_b={bit_b}", "reset",
-                    f"tran 10p {STATE_TIME:g} 0 20p",
-                    "let vout = v(out_p) - v(out_n)",
-                    f"meas tran {name}_early avg vout from=0 to={STATE_TIME / 2:g}",
-                    f"meas tran {name} avg vout from={STATE_TIME / 2:g} to={STATE_TIME:g}"]
-    stop = RUNNING * PERIOD
-    control += ["alterparam first=1", "alterparam second=0", "alterparam bit_a=1", "alterparam bit_b=0", "reset",
-                f"tran 5p {stop:g} 0 10p",
-                "wrdata model_running.txt v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)"]
-    body = "\n".join([
-        ".param first=1 second=1 bit_a=1 bit_b=0",
-        bench.supplies(),
-        f"Vclkp clkp_src 0 pulse({{vdd*first}} {{vdd*second}} {edges})",
-        f"Vclkn clkn_src 0 pulse({{vdd*(1-first)}} {{vdd*(1-second)}} {edges})",
-        f"Rclkp clkp_src clk_p {bench.CLOCK_SOURCE_OHM}",
-        f"Rclkn clkn_src clk_n {bench.CLOCK_SOURCE_OHM}",
-        *(f"V{side}{cell} {side}{cell} 0 {{vdd*bit_{side}}}" for side in ("a", "b") for cell in range(bench.CELLS)),
-        bench.trim_lines(MID_CODE, vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
-        f".ic v(xdut.xmux.ga)={{first*{on:.4f} + (1-first)*{off:.4f}}} "
-        f"v(xdut.xmux.gb)={{first*{off:.4f} + (1-first)*{on:.4f}}} v(xdut.xmux.vb)={vb:.4f}",
-        ".ic " + " ".join(nodes),
-        bench.ladder_preset(vdd, DUTY_GUESS, DUTY_GUESS),
-    ])
-    body = "\n".join([
-        body, bench.nodeset(corner, body),
-        ".save v(out_p) v(out_n) v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)",
-        ".control", *control, ".endc",
-    ])
-    found = bench.values(checked(bench.ngspice(corner, "model_dc", body)))
-    levels = {}
-    for name in states:
-        early, level = bench.need(found, f"{name}_early", name)
-        if abs(level - early) > LEVEL_TOLERANCE:
-            raise bench.BenchError(f"{name} moved by {(level - early) * 1e6:.1f} uV within its held state")
-        levels[name] = level
-
-    # The first periods after the operating point run long at slow, so only the last one is used.
-    record = read_wrdata(corner.folder / "model_running.txt", vectors=4)
-    start = (RUNNING - 1) * PERIOD
-    drive_a, drive_b, gate_a, gate_b = (mean_over_periods(record.time, values, start, PERIOD, 1)
-                                        for values in record.values)
-    running = {"mean_a": drive_a, "mean_b": drive_b, "gate_a": gate_a, "gate_b": gate_b}
-    return (levels["a_high"], levels["a_low"], levels["b_high"], levels["b_low"]), running
-
-
-# skew and driver duty with the clock running
-
-def skew_run(corner, trim_code, preset, duty_a, duty_b):
-    """Mean differential output, driver means and gate means over whole periods, A at 127 and B at 0."""
-    name = f"model_skew_{trim_code}"
-    stop = (SKEW_START + SKEW_PERIODS) * PERIOD
-    body = "\n".join([
-        bench.whole_circuit(corner, bench.static_gate_lines("a", FULL_SCALE, corner.vdd),
-                            bench.static_gate_lines("b", 0, corner.vdd), trim_code, preset=preset),
-        bench.ladder_preset(corner.vdd, duty_a, duty_b),
-        retimer_ic(corner.vdd, FULL_SCALE, 0),
-        ".save v(out_p) v(out_n) v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)",
-        f".tran 5p {stop:.6g} 0 10p",
-        ".control", "run",
-        "let vout = v(out_p) - v(out_n)",
-        f"wrdata {name}.txt vout v(xdut.drv_a) v(xdut.drv_b) v(xdut.xmux.ga) v(xdut.xmux.gb)",
-        ".endc",
-    ])
-    checked(bench.ngspice(corner, name, body))
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=5)
-    starts = [(SKEW_START + index) * PERIOD for index in range(SKEW_PERIODS)]
-    means = np.array([[mean_over_periods(record.time, values, begin, PERIOD, 1) for begin in starts]
-                      for values in record.values])
-    return means
-
-
-def skew_figures(corner, levels, running, gates):
-    """Output skew and driver duty at two trim codes, with the gates preset to their running averages.
-
-    dacbench.gate_preset takes one driver duty cycle for every corner and trim
-    code, so the gates can start tens of millivolts off their running means,
-    which their bias takes a microsecond to remove. The offsets seen in the DC
-    run's running periods, and the change of drv_a's duty with the code, are
-    taken out here.
-    """
-    a_high, a_low, b_high, b_low = levels
-    vdd = corner.vdd
-    ga0, gb0, vb = gates["ga"], gates["gb"], gates["vb"]
-    offset_a, offset_b = running["gate_a"] - vb, running["gate_b"] - vb
-    duty_mid, duty_b = running["mean_a"] / vdd, running["mean_b"] / vdd
-
+    a_high, a_low, b_high, b_low = (levels[state] for state in ("a_high", "a_low", "b_high", "b_low"))
     output, duty = {}, {}
-    slope = DUTY_PER_CODE
-    for trim_code in TRIM_CODES:
-        duty_a = duty_mid + slope * (trim_code - MID_CODE)
-        shift_a = (offset_a + bench.COUPLING * vdd * (duty_a - duty_mid)) / GATE_FOLLOWS_HIGH
-        preset_a, preset_b = ga0 - shift_a, gb0 - offset_b / GATE_FOLLOWS_LOW
-        for _ in range(PRESET_RUNS):
-            means = skew_run(corner, trim_code, gate_ic(preset_a, preset_b, vb), duty_a, duty_b)
-            vout, drive_a, drive_b, gate_a, gate_b = means
-            missed = (gate_a.mean() - vb, gate_b.mean() - vb)
-            if max(map(abs, missed)) <= GATE_TOLERANCE:
-                break
-            preset_a -= missed[0] / GATE_FOLLOWS_HIGH
-            preset_b -= missed[1] / GATE_FOLLOWS_LOW
-        else:
-            raise bench.BenchError(f"gate means at trim code {trim_code} are {missed[0] * 1e3:.1f} and "
-                                   f"{missed[1] * 1e3:.1f} mV off vb after {PRESET_RUNS} presets")
-        per_output = [output_skew_ps(value, a_high, b_low) for value in vout]
-        per_duty = [duty_skew_ps(mean_a, mean_b, vdd) for mean_a, mean_b in zip(drive_a, drive_b)]
-        for label, values in (("output skew", per_output), ("driver duty", per_duty)):
-            if np.ptp(values) > SETTLED_PS:
-                raise bench.BenchError(f"{label} at trim code {trim_code} moves by {np.ptp(values):.3g} ps "
-                                       "from one period to the next")
-        output[trim_code] = output_skew_ps(vout.mean(), a_high, b_low)
-        duty[trim_code] = duty_skew_ps(drive_a.mean(), drive_b.mean(), vdd)
-        slope = (drive_a.mean() / vdd - duty_mid) / (trim_code - MID_CODE)
+    for trim_code, preset in presets.items():
+        bench.check_gates(f"preset run at code {trim_code}", preset.record, bench.PRESET_RUN - PERIOD, 1)
+        output[trim_code] = output_skew_ps(preset.means["vout"], a_high, b_low)
+        duty[trim_code] = duty_skew_ps(preset.means["drive_a"], preset.means["drive_b"], corner.vdd)
 
     low, high = TRIM_CODES
     step, raw = line(low, output[low], high, output[high])
@@ -377,18 +188,18 @@ def filter_run(corner, duty):
 
 def main():
     corner = bench.Corner()
-    gates = ic_values(bench.gate_preset(corner, MID_CODE))
-    levels, running = dc_run(corner, gates)
-    swing_a, swing_b = swings(*levels)
+    presets = {code: bench.gate_preset(corner, code) for code in TRIM_CODES}
+    levels = bench.held_levels(corner, presets[TRIM_CODES[0]], HELD, name="model_dc")
+    swing_a, swing_b = swings(levels["a_high"], levels["a_low"], levels["b_high"], levels["b_low"])
     error = gain_mismatch(swing_b, swing_a) * 100
     figures = {"gain_mismatch_pct": abs(error), "gain_error_pct": error}
-    figures.update(skew_figures(corner, levels, running, gates))
-    common_mode = (running["mean_a"] + running["mean_b"]) / 2
+    figures.update(skew_figures(corner, levels, presets))
+    common_mode = np.mean([preset.means[side] for preset in presets.values() for side in ("drive_a", "drive_b")])
     figures["cmp_offset_mv"] = comparator_offset(corner, common_mode)
     # the model takes the filter's step response and ripple from its corner, so a mismatch sample skips them
     if not os.environ.get("SIGNOFF_SEED"):
         figures.update(filter_run(corner, common_mode / corner.vdd))
-    bench.emit(**figures)
+    bench.emit(**figures, **bench.gate_figures())
 
 
 if __name__ == "__main__":

@@ -7,4 +7,4 @@ MID_CODE = 128
 
 corner = bench.Corner()
 figures, _ = tone.run(corner, "sfdr_low", tone_bin=7, trim_code=MID_CODE)
-bench.emit(**figures)
+bench.emit(**figures, **bench.gate_figures())

@@ -32,7 +32,11 @@ def interval_means(time, value, starts, ends, start, stop):
     return float(np.mean(levels))
 
 
-def run(corner, name, tone_bin, trim_code, preset=None):
+# reltol 1e-3 runs 3.5 times faster and moved SFDR by 0.1 dB and the image null by half a code
+OPTIONS = ".option reltol=1e-3"
+
+
+def run(corner, name, tone_bin, trim_code):
     """Tone on the whole circuit at a fixed trim code: its figures, and the spectrum itself."""
     codes = tone_codes(tone_bin)
     codes_a, codes_b = split_codes(codes)
@@ -44,26 +48,27 @@ def run(corner, name, tone_bin, trim_code, preset=None):
     body = "\n".join([
         bench.whole_circuit(corner, bench.gate_lines("a", bench.launch_times("a", cycles), repeat(np.roll(codes_a, -shift)), corner.vdd),
                             bench.gate_lines("b", bench.launch_times("b", cycles), repeat(np.roll(codes_b, -shift)), corner.vdd),
-                            trim_code, preset=preset),
-        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) i(vdd)",
-        # reltol 1e-3 runs 3.5 times faster and moved SFDR by 0.1 dB and the image null by half a code
-        ".option reltol=1e-3",
+                            trim_code),
+        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb) i(vdd)",
+        OPTIONS,
         f".tran 5p {stop:.6g} 0 10p",
         ".control", "run",
         f"meas tran idd_avg avg i(vdd) from={LEAD_CYCLES * bench.PERIOD:.6g} to={stop - 2 * bench.PERIOD:.6g}",
         "let vout = v(out_p) - v(out_n)",
-        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb)",
+        "set wr_vecnames",
+        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
         ".endc",
     ])
     text = bench.ngspice(corner, name, body)
     (idd,) = bench.need(bench.values(text), "idd_avg")
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=3)
+    record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
     time = record.time
     arrive_a, _ = gate_edges(time, record.values[1])
     # the record opens where A takes the output with the sequence's first sample
     start = arrive_a[(arrive_a > LEAD_CYCLES * bench.PERIOD - 0.3 * bench.PERIOD)][0]
     if start + SAMPLES / 2 * bench.PERIOD > time[-1]:
         raise bench.BenchError("the run is shorter than the record")
+    bench.check_gates(name, record, start, SAMPLES // 2)
     spectrum = measure_tone(time, record.values[0], start, tone_bin)
     (corner.folder / f"{name}.t0").write_text(f"{start:.12g}\n")
     figures = {

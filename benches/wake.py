@@ -13,27 +13,35 @@ WINDOW = 6e-9
 EDGE = 1e-9
 STEADY_RELEASE = 1e-9
 MID_CODE = 128
+# Levels to a tenth of an LSB need no tighter tolerances, and a wake deck is
+# 200 ns long. trtol=20 takes 40 % of the iterations off and moved the
+# running level by 0.05 LSB at typical.
+OPTIONS = ".option reltol=1e-3 trtol=20"
 
 
-def run(corner, name, pd, stop, preset, start=True):
-    """One deck with static opposite codes: the differential output and both gates until stop."""
+def run(corner, name, pd, stop, preset=None, start=True, running=None):
+    """One deck with static opposite codes: the differential output and both gates until stop.
+
+    running is the stretch of the record, from 2 ns, that runs from the gate
+    preset, whose gate means are checked against vb.
+    """
     body = "\n".join([
         bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
                             bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=preset, start=start),
-        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb)",
-        # Levels to a tenth of an LSB need no tighter tolerances, and a wake deck
-        # is 200 ns long. trtol=20 takes 40 % of the iterations off and moved the
-        # running level by 0.05 LSB at typical.
-        ".option reltol=1e-3 trtol=20",
+        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
+        OPTIONS,
         f".tran 5p {stop:.6g} 0 20p",
         ".control", "run",
         "let vout = v(out_p) - v(out_n)",
-        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb)",
+        "set wr_vecnames",
+        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
         ".endc",
     ])
     bench.ngspice(corner, name, body)
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=3)
-    return record.time, *record.values
+    record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+    if running:
+        bench.check_gates(name, record, 2e-9, round((running - 2e-9) / bench.PERIOD))
+    return record.time, *record.values[:3]
 
 
 def levels(time, vout, gate_a, start, stop):
@@ -55,7 +63,7 @@ def woken(time, vout, gate_a, gate_b, release, before, lsb):
 
 def reference(corner):
     """Running output levels, A on and A off, from a short run with the coupling capacitors preset."""
-    time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, None)
+    time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, running=WINDOW)
     return levels(time, vout, gate_a, 2e-9, WINDOW - 1e-9)
 
 
@@ -65,7 +73,7 @@ if case == "pause":
     # short pause, with the coupling capacitors preset to their running charge
     release = RUN_BEFORE + PAUSE
     pause_pd = f"pwl(0 0 {RUN_BEFORE:g} 0 {RUN_BEFORE + EDGE:g} {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, None)
+    time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, running=RUN_BEFORE)
     before = levels(time, vout, gate_a, 2e-9, RUN_BEFORE - 1e-9)
 elif case == "steady":
     # from the power-down operating point, nothing preset, against the running levels of a short run
@@ -78,4 +86,4 @@ else:
     raise SystemExit("wake.py takes the case: pause or steady")
 lsb = (before[0] - before[1]) / 127
 error, peak = woken(time, vout, gate_a, gate_b, release, before, lsb)
-bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3)
+bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3, **bench.gate_figures())

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wimpel.retiming import code_after_off, data_margin, residue_figures, step_residues
+from wimpel.retiming import code_after_off, data_margin, overlaps, residue_figures, step_residues
 from wimpel.waveform import WaveformError
 
 STEP = 1e-12
@@ -119,3 +119,23 @@ def test_data_margin_refuses_garbled_captures():
         data_margin([400e-12, 1400e-12], [450e-12], [0.0, 1e-9], 30e-12)
     with pytest.raises(WaveformError):
         data_margin([400e-12], [450e-12], [1e-9], 30e-12)
+
+
+def test_overlaps_of_known_crossovers():
+    time = np.linspace(0, 4e-9, 40001)
+    # incoming rises through 0.5 at 1.0 and 3.0 ns, outgoing falls through it 130 ps later
+    incoming = np.where((time % 2e-9) >= 1e-9, 1.0, 0.0)
+    outgoing = np.where(((time - 0.13e-9) % 2e-9) >= 1e-9, 0.0, 1.0)
+    found = overlaps(time, incoming, outgoing, 0.5)
+    assert found == pytest.approx([0.13e-9, 0.13e-9], abs=1e-12)
+    # roles swapped: the inverted outgoing gate rises at 1.13 ns and the inverted incoming one next falls at 3 ns
+    assert overlaps(time, 1 - outgoing, 1 - incoming, 0.5) == pytest.approx([1.87e-9], abs=1e-12)
+
+
+def test_overlaps_leave_out_early_rises_and_need_a_fall():
+    time = np.linspace(0, 4e-9, 40001)
+    incoming = np.where((time % 2e-9) >= 1e-9, 1.0, 0.0)
+    outgoing = np.where(((time - 0.13e-9) % 2e-9) >= 1e-9, 0.0, 1.0)
+    assert len(overlaps(time, incoming, outgoing, 0.5, after=2e-9)) == 1
+    with pytest.raises(WaveformError):
+        overlaps(time, incoming, np.ones_like(time), 0.5)

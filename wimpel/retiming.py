@@ -112,3 +112,22 @@ def data_margin(starts, ends, changes, edge):
     if not margins:
         raise WaveformError("no capture has data changes on both sides")
     return float(min(margins))
+
+
+def overlaps(time, incoming, outgoing, level, after=0.0):
+    """Time from each rise of the incoming gate through level to the next fall of the outgoing gate.
+
+    Rises before after are left out. Both switches conduct for this time
+    at a crossover, so the output carries the mean of both sub-DACs.
+    """
+    time = np.asarray(time, dtype=float)
+    rises = crossings(time, np.asarray(incoming, dtype=float), level, "rise")
+    falls = crossings(time, np.asarray(outgoing, dtype=float), level, "fall")
+    found = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if len(later):
+            found.append(later[0] - rise)
+    if not found:
+        raise WaveformError("no rise of the incoming gate is followed by a fall of the outgoing one")
+    return np.array(found)
