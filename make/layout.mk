@@ -4,15 +4,31 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
-.PHONY: gds klayout-lvs layout-png
+.PHONY: gds merged klayout-lvs layout-png
 
 gds: build/gds/mux_core.gds
 
-# signoff builds nothing, and signoff/mux_core.toml reads the GDS
-all: build/gds/mux_core.gds
+merged: build/extracted/mux_core_merged.spice
+
+# signoff builds nothing, and signoff/mux_core.toml reads the GDS and the merged extraction
+all: build/gds/mux_core.gds build/extracted/mux_core_merged.spice
 
 build/gds/mux_core.gds: layout/mux_core.py
 	$(PYTHON) layout/mux_core.py --output $@
+
+# Magic's flat extraction, one MOS call a finger. It is taken from the pex check
+# of a copy of signoff/mux_core.toml without its extracted line, because signoff
+# extract copies the named netlist instead and refuses a layout that fails LVS,
+# which would leave a planted layout fault with a stale netlist.
+build/extracted/mux_core_flat.spice: build/gds/mux_core.gds cells/mux_core.spice signoff/mux_core.toml
+	mkdir -p build/magic $(@D)
+	sed '/^extracted *=/d' signoff/mux_core.toml > build/magic/mux_core_magic.toml
+	signoff run build/magic/mux_core_magic.toml --only pex --out build/magic/pex
+	cp build/magic/pex/netlists/mux_core.spice $@
+
+# the fingers of each device as m copies of the drawn finger, never as ng
+build/extracted/mux_core_merged.spice: build/extracted/mux_core_flat.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< -o $@
 
 # The deck reads the kit's devices as M, R and C elements, while the cells call
 # them as subcircuits, as ngspice needs.
