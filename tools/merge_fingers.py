@@ -10,7 +10,7 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
-# Written as picometres squared and micrometres, as Magic writes them
+# areas in square micrometres (written p) and perimeters in micrometres, as Magic writes them
 UNITS = {"ad": (1e-12, "p"), "as": (1e-12, "p"), "pd": (1e-6, "u"), "ps": (1e-6, "u")}
 
 # Magic's flat extraction holds only these elements besides the kit's MOS calls
