@@ -3,7 +3,6 @@
 import numpy as np
 
 import dacbench as bench
-import tone
 from wimpel.retiming import code_after_off, data_margin, overlaps, residue_figures, step_residues
 from wimpel.waveform import crossings, read_wrdata
 
@@ -17,6 +16,8 @@ CODES_A = [127, 127, 0, 0, 0, 0]
 CODES_B = [127, 127, 127, 127, 0, 0]
 CYCLES = len(CODES_A)
 SETTLED = 1
+# gate means from the third period on: the first period after the operating point runs long at slow
+GATES_FROM = 2 * bench.PERIOD
 # Off-switch share from static codes, A at 0 and B at 127, so out_n carries only A's leak while A
 # is off. In a running clock the leak is hidden under each handover's settling, so the clock is held.
 SHARE_HELD = 3e-9
@@ -90,26 +91,32 @@ for trim_code in (0, 128, 255):
                "v(xdut.xmux.vb)",
                *(f"v(xdut.xret{side}.{clock})" for side in SIDES for clock in ("ckd", "ckb")),
                *(f"v({node})" for side in SIDES for node in switch_gates(side))]
-    body = "\n".join([
-        bench.whole_circuit(corner, bench.gate_lines("a", launches["a"], CODES_A, corner.vdd),
-                            bench.gate_lines("b", launches["b"], CODES_B, corner.vdd), trim_code),
-        ".save " + " ".join(vectors),
-        f".tran 5p {stop:.6g} 0 10p",
-        ".control", "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc",
-    ])
-    bench.ngspice(corner, name, body)
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=len(vectors), singlescale=True)
+    preset = bench.gate_preset(corner, trim_code)
+
+    def deck(gates):
+        body = "\n".join([
+            bench.whole_circuit(corner, bench.gate_lines("a", launches["a"], CODES_A, corner.vdd),
+                                bench.gate_lines("b", launches["b"], CODES_B, corner.vdd), trim_code,
+                                preset=preset.shifted(gates).ic),
+            ".save " + " ".join(vectors),
+            f".tran 5p {stop:.6g} 0 10p",
+            ".control", "run",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt " + " ".join(vectors),
+            ".endc",
+        ])
+        bench.ngspice(corner, name, body)
+        record = read_wrdata(corner.folder / f"{name}.txt", vectors=len(vectors), singlescale=True)
+        return record, bench.record_offsets(name, record, GATES_FROM, round((stop - GATES_FROM) / bench.PERIOD))
+
+    record = bench.own_gates(name, deck)
     time = record.time
     out_p, _, gate_a, gate_b, dump_p, dump_n, vb = record.values[:7]
     clocks = {side: record.values[7 + 2 * index:9 + 2 * index] for index, side in enumerate(SIDES)}
     gates = {"a": record.values[11:11 + 2 * bench.CELLS], "b": record.values[11 + 2 * bench.CELLS:]}
     multiplexer = {"a": gate_a, "b": gate_b}
     settled = SETTLED * bench.PERIOD
-    bench.check_gates(name, record, settled, int((stop - settled) / bench.PERIOD))
 
     # both switches on: incoming gate rising through threshold to the outgoing one falling through it
     crossovers[f"overlap_ab_{trim_code}_ps"] = overlaps(time, gate_b, gate_a, on_level, settled).mean() * 1e12

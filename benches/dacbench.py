@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wimpel.gates import GateError, check_offsets, gate_offsets, next_preset, worst  # noqa: E402
+from wimpel.gates import LIMIT, SPREAD, GateError, check_offsets, gate_offsets, next_preset, worst  # noqa: E402
 from wimpel.spectrum import cell_states  # noqa: E402
 from wimpel.waveform import mean_over_periods, pulse_of, read_raw_last, read_wrdata  # noqa: E402
 
@@ -206,16 +206,16 @@ def ladder_preset(vdd, duty_a, duty_b):
 # about 0.62 of the period, because the phases overlap at both crossovers,
 # and a gate sees about 0.88 of its driver's swing: the first guess only.
 PRESET_RUN = 2.75e-9
-# The preset runs take reltol 1e-3 whatever their deck runs with: at 1e-4
-# both gate means came out 0.15 mV higher, and the driver and output means
-# moved by under 0.2 mV, alike at both trim codes.
+# The preset runs take reltol 1e-3 whatever their deck runs with. A preset
+# found at 1e-4 sat up to 0.5 mV under one found at 1e-3, so a deck at 1e-4
+# reads a few tenths of a millivolt on both gates, which it checks itself.
 PRESET_OPTIONS = ".option reltol=1e-3"
 PRESET_TOLERANCE = 0.1e-3
 PRESET_RUNS = 4
 # a gate's mean moves by about these shares of a change in its preset, gate A
 # starting high and gate B low, because the switches add gate charge while on
-FOLLOWS = (1.035, 0.965)
-DUTY_PER_CODE = 0.46e-3
+FOLLOWS = (1.01, 1.04)
+DUTY_PER_CODE = 0.49e-3
 
 
 @dataclass
@@ -239,13 +239,30 @@ class Preset:
         return "\n".join(["* gates and duty filter at their own running state", gates,
                           ladder_preset(self.vdd, self.duty_a, self.duty_b)])
 
+    @property
+    def offsets(self):
+        """Each gate's mean minus vb's over the last period of its run."""
+        return self.means["gate_a"] - self.means["vb"], self.means["gate_b"] - self.means["vb"]
+
+    def shifted(self, shift):
+        """The same preset with gate A and gate B moved by shift."""
+        return Preset(self.code, self.gate_a + shift[0], self.gate_b + shift[1], self.vb, self.duty_a, self.duty_b,
+                      self.vdd)
+
+    def next(self, history):
+        """The preset for the next run, from each gate's (preset, offset) pairs and this run's driver means."""
+        return Preset(self.code, next_preset(history[0], FOLLOWS[0]), next_preset(history[1], FOLLOWS[1]), self.vb,
+                      self.means["drive_a"] / self.vdd, self.means["drive_b"] / self.vdd, self.vdd)
+
 
 def ic_lines(values):
     names = [f"{name}={value:.7g}" for name, value in values.items()]
     return "\n".join(".ic " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8))
 
 
-REPLAY = 150e-9
+# the filter with the comparator as its load still wandered by 0.15 mV between 100 and 200 ns
+# at typical, and held within 0.1 uV a period from 250 ns
+REPLAY = 250e-9
 # a filter still moving by this much a period has not reached its own steady state
 REPLAY_DRIFT = 10e-6
 
@@ -380,7 +397,7 @@ def preset_run(corner, preset, name):
     return means, record, state
 
 
-def gate_preset(corner, trim_code):
+def gate_preset(corner, trim_code, final=False):
     """Gates, vb and duty filter preset to the running state at this corner and trim code.
 
     The gate bias takes about 1 us and the ladder 60 to 80 ns, far longer
@@ -388,30 +405,38 @@ def gate_preset(corner, trim_code):
     mean over a period equals vb, which depends on the corner, the trim code
     and the coupled gate charge, so short runs with static opposite codes
     find it: each one moves the presets by what the last missed, until both
-    gate means are within PRESET_TOLERANCE of vb. The ladder takes the driver
-    means of the run before.
+    gate means are within PRESET_TOLERANCE of vb, for a longer deck to
+    start from. A caller that takes its figures from the last preset run
+    itself (final) needs only the deck check's limits on that run. The
+    ladder takes the driver means of the run before.
     """
     known = _presets.setdefault(corner.folder, {})
+    history = ([], [])
     if trim_code in known:
-        return known[trim_code]
-    if known:
+        preset = known[trim_code]
+        if final or max(map(abs, preset.offsets)) <= PRESET_TOLERANCE:
+            return preset
+        history[0].append((preset.gate_a, preset.offsets[0]))
+        history[1].append((preset.gate_b, preset.offsets[1]))
+        preset = preset.next(history)
+    elif known:
         preset = neighbour_guess(corner, known, trim_code)
     else:
         preset = first_guess(corner, trim_code)
-    history = ([], [])
     for run in range(PRESET_RUNS):
-        name = f"preset_{trim_code}_{run}"
-        means, record, state = preset_run(corner, preset, name)
-        offsets = (means["gate_a"] - means["vb"], means["gate_b"] - means["vb"])
+        name = f"preset_{trim_code}_{len(history[0])}"
+        preset.means, preset.record, preset.state = preset_run(corner, preset, name)
+        offsets = preset.offsets
         print(f"{name}: gates {offsets[0] * 1e3:+.3f} and {offsets[1] * 1e3:+.3f} mV off vb", file=sys.stderr)
-        preset.means, preset.record, preset.state = means, record, state
-        if max(map(abs, offsets)) <= PRESET_TOLERANCE:
-            known[trim_code] = preset
+        known[trim_code] = preset
+        try:
+            check_offsets(*offsets, PRESET_TOLERANCE if not final else LIMIT, SPREAD)
             return preset
+        except GateError:
+            pass
         history[0].append((preset.gate_a, offsets[0]))
         history[1].append((preset.gate_b, offsets[1]))
-        preset = Preset(trim_code, next_preset(history[0], FOLLOWS[0]), next_preset(history[1], FOLLOWS[1]),
-                        preset.vb, means["drive_a"] / corner.vdd, means["drive_b"] / corner.vdd, corner.vdd)
+        preset = preset.next(history)
     raise BenchError(f"gate means at trim code {trim_code} still {offsets[0] * 1e3:.3f} and "
                      f"{offsets[1] * 1e3:.3f} mV off vb after {PRESET_RUNS} runs")
 
@@ -479,19 +504,53 @@ _gate_offsets = []
 GATES = ("v(xdut.xmux.ga)", "v(xdut.xmux.gb)", "v(xdut.xmux.vb)")
 
 
-def check_gates(name, record, start, count):
-    """Gate means of a deck's own record against its vb; a preset that missed the running state stops the bench.
+def record_offsets(name, record, start, count):
+    """Gate means of a deck's own record minus its vb's, over count periods from start.
 
     The record must carry the vectors named in GATES.
     """
     offsets = gate_offsets(record.time, *(record[vector] for vector in GATES), start, PERIOD, count)
     print(f"{name}: gate means {offsets[0] * 1e3:+.3f} and {offsets[1] * 1e3:+.3f} mV off vb", file=sys.stderr)
-    _gate_offsets.append(offsets)
+    return offsets
+
+
+def accept_gates(name, offsets):
+    """Gate offsets of a deck that has no second run; a miss stops the bench."""
     try:
         check_offsets(*offsets)
     except GateError as error:
         raise BenchError(f"{name}: {error}") from None
+    _gate_offsets.append(offsets)
     return offsets
+
+
+def check_gates(name, record, start, count):
+    """Gate means of a deck's own record against its vb, where the deck is not run again."""
+    return accept_gates(name, record_offsets(name, record, start, count))
+
+
+def own_gates(name, run_deck):
+    """A deck run from the gate preset and, where its own gate means miss, once more with the presets moved.
+
+    The gate means follow the deck's data and tolerances by up to a few
+    millivolts (at slow, code 0, the crossover deck read +0.7 and -1.4 mV
+    from a preset that its static preset run held within 0.2 mV), so a deck
+    that misses runs again with each gate's preset moved by its miss.
+    run_deck takes the shifts of gate A and gate B in volts and returns
+    (result, offsets). The bench fails if the second run misses too.
+    """
+    shift = (0.0, 0.0)
+    for attempt in (1, 2):
+        result, offsets = run_deck(shift)
+        try:
+            check_offsets(*offsets)
+        except GateError as error:
+            if attempt == 2:
+                raise BenchError(f"{name}: {error}, after a second preset") from None
+            shift = (shift[0] - offsets[0] / FOLLOWS[0], shift[1] - offsets[1] / FOLLOWS[1])
+            continue
+        _gate_offsets.append(offsets)
+        return result
 
 
 def gate_figures():

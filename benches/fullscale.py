@@ -3,27 +3,38 @@
 import dacbench as bench
 from wimpel.waveform import read_wrdata
 
+HALF = 8
+TIMES = [0.0, HALF * bench.PERIOD]
+CODES = [127, 0]
+STOP = 2 * HALF * bench.PERIOD
+# the first period after the operating point runs long at slow
+SETTLED = 2 * bench.PERIOD
+
+
+def window(first):
+    return f"from={(first + 3) * bench.PERIOD:.6g} to={(first + HALF) * bench.PERIOD:.6g}"
+
+
+def deck(gates):
+    body = "\n".join([
+        bench.whole_circuit(corner, bench.gate_lines("a", TIMES, CODES, corner.vdd),
+                            bench.gate_lines("b", TIMES, CODES, corner.vdd), 128, preset=preset.shifted(gates).ic),
+        f".save v(out_p) v(out_n) {' '.join(bench.GATES)}",
+        f".tran 5p {STOP:.6g} 0 10p",
+        ".control", "run",
+        "let vout = v(out_p) - v(out_n)",
+        f"meas tran high avg vout {window(0)}",
+        f"meas tran low avg vout {window(HALF)}",
+        "set wr_vecnames",
+        f"wrdata fullscale.txt {' '.join(bench.GATES)}",
+        ".endc",
+    ])
+    high, low = bench.need(bench.values(bench.ngspice(corner, "fullscale", body)), "high", "low")
+    record = read_wrdata(corner.folder / "fullscale.txt", vectors=3)
+    return (high, low), bench.record_offsets("fullscale", record, SETTLED, round((STOP - SETTLED) / bench.PERIOD))
+
+
 corner = bench.Corner()
-half = 8
-times = [0.0, half * bench.PERIOD]
-codes = [127, 0]
-stop = 2 * half * bench.PERIOD
-window = lambda first: f"from={(first + 3) * bench.PERIOD:.6g} to={(first + half) * bench.PERIOD:.6g}"
-gates = "v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)"
-body = "\n".join([
-    bench.whole_circuit(corner, bench.gate_lines("a", times, codes, corner.vdd),
-                        bench.gate_lines("b", times, codes, corner.vdd), 128),
-    f".save v(out_p) v(out_n) {gates}",
-    f".tran 5p {stop:.6g} 0 10p",
-    ".control", "run",
-    "let vout = v(out_p) - v(out_n)",
-    f"meas tran high avg vout {window(0)}",
-    f"meas tran low avg vout {window(half)}",
-    "set wr_vecnames",
-    f"wrdata fullscale.txt {gates}",
-    ".endc",
-])
-high, low = bench.need(bench.values(bench.ngspice(corner, "fullscale", body)), "high", "low")
-record = read_wrdata(corner.folder / "fullscale.txt", vectors=3)
-bench.check_gates("fullscale", record, bench.PERIOD, 2 * half - 1)
+preset = bench.gate_preset(corner, 128)
+high, low = bench.own_gates("fullscale", deck)
 bench.emit(swing_mvpp=(high - low) * 1e3, **bench.gate_figures())

@@ -188,7 +188,7 @@ def filter_run(corner, duty):
 
 def main():
     corner = bench.Corner()
-    presets = {code: bench.gate_preset(corner, code) for code in TRIM_CODES}
+    presets = {code: bench.gate_preset(corner, code, final=True) for code in TRIM_CODES}
     levels = bench.held_levels(corner, presets[TRIM_CODES[0]], HELD, name="model_dc")
     swing_a, swing_b = swings(levels["a_high"], levels["a_low"], levels["b_high"], levels["b_low"])
     error = gain_mismatch(swing_b, swing_a) * 100

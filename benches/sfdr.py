@@ -9,7 +9,7 @@ import dacbench as bench
 import tone
 from wimpel.model_inputs import output_skew_ps
 from wimpel.sweep import SweepError, interpolate_null, search_code
-from wimpel.waveform import read_wrdata
+from wimpel.waveform import mean_over_periods, read_wrdata
 
 FIRST_CODES = (64, 192)
 # Each point continues from the full state at the end of its preset run,
@@ -44,39 +44,50 @@ def clock_from_phase():
 
 def run_state(corner, code):
     """The preset run at a code: A at 127 and B at 0, its last period's means, record and end state."""
-    preset = bench.gate_preset(corner, code)
+    preset = bench.gate_preset(corner, code, final=True)
     bench.check_gates(f"preset run at code {code}", preset.record, STATE_AT - bench.PERIOD, 1)
     return preset
 
 
 def filter_output(corner, code, state, filter_nodes, chop):
-    """Mean differential filter output in one chop state on the whole circuit, continued from the full state."""
+    """Mean differential filter output in one chop state on the whole circuit, continued from the full state.
+
+    Also gives the mean differential output over the same whole periods.
+    """
     kept = {key: value for key, value in state.items()
             if key.startswith("v(") and "#" not in key and not DRIVEN.search(key) and not key.startswith(FILTER_NODES)}
     kept.update(filter_nodes)
     name = f"detector_{code}_{'swapped' if chop else 'straight'}"
-    gates = "v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)"
-    body = "\n".join([
-        bench.supplies(), clock_from_phase(), bench.static_gate_lines("a", 127, corner.vdd),
-        bench.static_gate_lines("b", 0, corner.vdd), bench.trim_lines(code, corner.vdd),
-        f"Vchop chop 0 {'{vdd}' if chop else 0}", "Vcmpclk cmp_clk 0 0", bench.dut(),
-        bench.ic_lines(kept),
-        f".save v(xdut.lp_p) v(xdut.lp_n) {gates}",
-        f".tran 5p {READ_NS}n {READ_NS - 4}n 10p",
-        ".control", "run",
-        "let lp_diff = v(xdut.lp_p) - v(xdut.lp_n)",
-        f"meas tran lp_before avg lp_diff from={READ_NS - 4}n to={READ_NS - 2}n",
-        f"meas tran lp avg lp_diff from={READ_NS - 2}n to={READ_NS}n",
-        "set wr_vecnames",
-        f"wrdata {name}.txt {gates}",
-        ".endc",
-    ])
-    before, level = bench.need(bench.values(bench.ngspice(corner, name, body)), "lp_before", "lp")
-    if abs(level - before) > SETTLED:
-        raise bench.BenchError(f"{name}: the filter output still moves by {abs(level - before) * 1e6:.0f} uV in 2 ns")
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=3)
-    bench.check_gates(name, record, (READ_NS - 4) * 1e-9, 4)
-    return level
+    vectors = "vout " + " ".join(bench.GATES)
+    start = (READ_NS - 4) * 1e-9
+
+    def deck(gates):
+        moved = dict(kept, **{"v(xdut.xmux.ga)": kept["v(xdut.xmux.ga)"] + gates[0],
+                              "v(xdut.xmux.gb)": kept["v(xdut.xmux.gb)"] + gates[1]})
+        body = "\n".join([
+            bench.supplies(), clock_from_phase(), bench.static_gate_lines("a", 127, corner.vdd),
+            bench.static_gate_lines("b", 0, corner.vdd), bench.trim_lines(code, corner.vdd),
+            f"Vchop chop 0 {'{vdd}' if chop else 0}", "Vcmpclk cmp_clk 0 0", bench.dut(),
+            bench.ic_lines(moved),
+            f".save v(xdut.lp_p) v(xdut.lp_n) v(out_p) v(out_n) {' '.join(bench.GATES)}",
+            f".tran 5p {READ_NS}n {READ_NS - 4.1}n 10p",
+            ".control", "run",
+            "let lp_diff = v(xdut.lp_p) - v(xdut.lp_n)",
+            f"meas tran lp_before avg lp_diff from={READ_NS - 4}n to={READ_NS - 2}n",
+            f"meas tran lp avg lp_diff from={READ_NS - 2}n to={READ_NS}n",
+            "let vout = v(out_p) - v(out_n)",
+            "set wr_vecnames",
+            f"wrdata {name}.txt {vectors}",
+            ".endc",
+        ])
+        before, level = bench.need(bench.values(bench.ngspice(corner, name, body)), "lp_before", "lp")
+        if abs(level - before) > SETTLED:
+            raise bench.BenchError(f"{name}: the filter output still moves by {abs(level - before) * 1e6:.0f} uV in 2 ns")
+        record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+        vout = mean_over_periods(record.time, record["vout"], start, bench.PERIOD, 4)
+        return (level, vout), bench.record_offsets(name, record, start, 4)
+
+    return bench.own_gates(name, deck)
 
 
 def sweep(corner):
@@ -91,8 +102,8 @@ def sweep(corner):
     nulls of the two chop states, an odd code within a code of the null.
 
     The same static runs give the output's skew at each code from their mean
-    differential output, against the held levels of A at 127 and B at 0, so
-    the output's own null and its skew per code come from a line through them.
+    differential output, against the held levels of A at 127 and B at 0, and
+    the readings at the near code give the output's own, as for the filter.
     """
     duty, output = {}, {}
     runs = {code: run_state(corner, code) for code in FIRST_CODES}
@@ -104,8 +115,8 @@ def sweep(corner):
         duty[code] = run.means["drive_a"] - run.means["drive_b"]
         output[code] = output_skew_ps(run.means["vout"], levels["a_high"], levels["b_low"])
     nodes = bench.filter_state(corner, f"replay_{near}", runs[near].record, STATE_AT - bench.PERIOD)
-    straight = filter_output(corner, near, runs[near].state, nodes[False], chop=False)
-    swapped = filter_output(corner, near, runs[near].state, nodes[True], chop=True)
+    straight, vout_straight = filter_output(corner, near, runs[near].state, nodes[False], chop=False)
+    swapped, vout_swapped = filter_output(corner, near, runs[near].state, nodes[True], chop=True)
     reading = (straight - swapped) / 2
     codes = sorted(duty)
     slope = np.polyfit(codes, [duty[code] for code in codes], 1)[0]
@@ -113,9 +124,12 @@ def sweep(corner):
         raise bench.BenchError(f"the driver duty falls with the trim code ({slope:.3g} V a code)")
     null = near - reading / slope
     code, clipped = search_code(near - straight / slope, near + swapped / slope)
-    output_step, output_offset = np.polyfit(codes, [output[code] for code in codes], 1)
+    # the short static runs give the output's skew per code, and the two
+    # settled readings at the near code place its null, as for the detector
+    output_step = np.polyfit(codes, [output[code] for code in codes], 1)[0]
     if output_step <= 0:
         raise bench.BenchError(f"the output skew falls with the trim code ({output_step:.3g} ps a code)")
+    output_near = output_skew_ps((vout_straight + vout_swapped) / 2, levels["a_high"], levels["b_low"])
     return {
         "sweep_null_code": null,
         "trim_code": code,
@@ -123,7 +137,7 @@ def sweep(corner):
         "filter_reading_mv": reading * 1e3,
         # skew is half the hold-time difference, and each code moves only drv_a's width
         "duty_skew_per_code_ps": slope / corner.vdd * bench.PERIOD / 2 * 1e12,
-        "output_null_code": -output_offset / output_step,
+        "output_null_code": near - output_near / output_step,
         "skew_per_code_ps": output_step,
     }
 

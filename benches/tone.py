@@ -45,30 +45,34 @@ def run(corner, name, tone_bin, trim_code):
     # the sequence starts LEAD_CYCLES early, so the record sees a periodic, settled tone
     shift = (-LEAD_CYCLES) % (SAMPLES // 2)
     stop = cycles * bench.PERIOD
-    body = "\n".join([
-        bench.whole_circuit(corner, bench.gate_lines("a", bench.launch_times("a", cycles), repeat(np.roll(codes_a, -shift)), corner.vdd),
-                            bench.gate_lines("b", bench.launch_times("b", cycles), repeat(np.roll(codes_b, -shift)), corner.vdd),
-                            trim_code),
-        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb) i(vdd)",
-        OPTIONS,
-        f".tran 5p {stop:.6g} 0 10p",
-        ".control", "run",
-        f"meas tran idd_avg avg i(vdd) from={LEAD_CYCLES * bench.PERIOD:.6g} to={stop - 2 * bench.PERIOD:.6g}",
-        "let vout = v(out_p) - v(out_n)",
-        "set wr_vecnames",
-        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
-        ".endc",
-    ])
-    text = bench.ngspice(corner, name, body)
-    (idd,) = bench.need(bench.values(text), "idd_avg")
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+    preset = bench.gate_preset(corner, trim_code)
+
+    def deck(gates):
+        body = "\n".join([
+            bench.whole_circuit(corner, bench.gate_lines("a", bench.launch_times("a", cycles), repeat(np.roll(codes_a, -shift)), corner.vdd),
+                                bench.gate_lines("b", bench.launch_times("b", cycles), repeat(np.roll(codes_b, -shift)), corner.vdd),
+                                trim_code, preset=preset.shifted(gates).ic),
+            ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb) i(vdd)",
+            OPTIONS,
+            f".tran 5p {stop:.6g} 0 10p",
+            ".control", "run",
+            f"meas tran idd_avg avg i(vdd) from={LEAD_CYCLES * bench.PERIOD:.6g} to={stop - 2 * bench.PERIOD:.6g}",
+            "let vout = v(out_p) - v(out_n)",
+            "set wr_vecnames",
+            f"wrdata {name}.txt vout {' '.join(bench.GATES)}",
+            ".endc",
+        ])
+        (idd,) = bench.need(bench.values(bench.ngspice(corner, name, body)), "idd_avg")
+        record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+        arrive_a, _ = gate_edges(record.time, record.values[1])
+        # the record opens where A takes the output with the sequence's first sample
+        start = arrive_a[(arrive_a > LEAD_CYCLES * bench.PERIOD - 0.3 * bench.PERIOD)][0]
+        if start + SAMPLES / 2 * bench.PERIOD > record.time[-1]:
+            raise bench.BenchError("the run is shorter than the record")
+        return (idd, record, start), bench.record_offsets(name, record, start, SAMPLES // 2)
+
+    idd, record, start = bench.own_gates(name, deck)
     time = record.time
-    arrive_a, _ = gate_edges(time, record.values[1])
-    # the record opens where A takes the output with the sequence's first sample
-    start = arrive_a[(arrive_a > LEAD_CYCLES * bench.PERIOD - 0.3 * bench.PERIOD)][0]
-    if start + SAMPLES / 2 * bench.PERIOD > time[-1]:
-        raise bench.BenchError("the run is shorter than the record")
-    bench.check_gates(name, record, start, SAMPLES // 2)
     spectrum = measure_tone(time, record.values[0], start, tone_bin)
     (corner.folder / f"{name}.t0").write_text(f"{start:.12g}\n")
     figures = {

@@ -19,29 +19,46 @@ MID_CODE = 128
 OPTIONS = ".option reltol=1e-3 trtol=20"
 
 
-def run(corner, name, pd, stop, preset=None, start=True, running=None):
-    """One deck with static opposite codes: the differential output and both gates until stop.
+def run(corner, name, pd, stop, preset=None, start=True, running=None, gates=None):
+    """One deck with static opposite codes: the shifts of its gate presets, the differential output and both gates.
 
-    running is the stretch of the record, from 2 ns, that runs from the gate
-    preset, whose gate means are checked against vb.
+    running is the end of the stretch, from 2 ns, that runs on from the gate
+    preset; its gate means are checked against vb. Where gates (the shifts of
+    the gate presets) are not given, a deck that misses runs again from
+    presets moved by its miss. Without running the deck takes preset as its
+    own .ic lines.
     """
-    body = "\n".join([
-        bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
-                            bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=preset, start=start),
-        ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
-        OPTIONS,
-        f".tran 5p {stop:.6g} 0 20p",
-        ".control", "run",
-        "let vout = v(out_p) - v(out_n)",
-        "set wr_vecnames",
-        f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
-        ".endc",
-    ])
-    bench.ngspice(corner, name, body)
-    record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
-    if running:
-        bench.check_gates(name, record, 2e-9, round((running - 2e-9) / bench.PERIOD))
-    return record.time, *record.values[:3]
+    used = {}
+
+    def deck(shift):
+        used["gates"] = shift
+        lines = bench.gate_preset(corner, MID_CODE).shifted(shift).ic if running else preset
+        body = "\n".join([
+            bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
+                                bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=lines, start=start),
+            ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
+            OPTIONS,
+            f".tran 5p {stop:.6g} 0 20p",
+            ".control", "run",
+            "let vout = v(out_p) - v(out_n)",
+            "set wr_vecnames",
+            f"wrdata {name}.txt vout {' '.join(bench.GATES)}",
+            ".endc",
+        ])
+        bench.ngspice(corner, name, body)
+        record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+        if not running:
+            return record, None
+        return record, bench.record_offsets(name, record, 2e-9, round((running - 2e-9) / bench.PERIOD))
+
+    if not running:
+        record, _ = deck((0.0, 0.0))
+    elif gates is None:
+        record = bench.own_gates(name, deck)
+    else:
+        record, offsets = deck(gates)
+        bench.accept_gates(name, offsets)
+    return used["gates"], record.time, *record.values[:3]
 
 
 def levels(time, vout, gate_a, start, stop):
@@ -63,8 +80,8 @@ def woken(time, vout, gate_a, gate_b, release, before, lsb):
 
 def reference(corner):
     """Running output levels, A on and A off, from a short run with the coupling capacitors preset."""
-    time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, running=WINDOW)
-    return levels(time, vout, gate_a, 2e-9, WINDOW - 1e-9)
+    gates, time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, running=WINDOW)
+    return gates, levels(time, vout, gate_a, 2e-9, WINDOW - 1e-9)
 
 
 corner = bench.Corner()
@@ -73,15 +90,19 @@ if case == "pause":
     # short pause, with the coupling capacitors preset to their running charge
     release = RUN_BEFORE + PAUSE
     pause_pd = f"pwl(0 0 {RUN_BEFORE:g} 0 {RUN_BEFORE + EDGE:g} {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, running=RUN_BEFORE)
+    # The short running deck finds the gate presets that this deck's own first 6 ns hold on vb,
+    # so that the long deck runs once.
+    gates, _ = reference(corner)
+    _, time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, running=RUN_BEFORE,
+                                        gates=gates)
     before = levels(time, vout, gate_a, 2e-9, RUN_BEFORE - 1e-9)
 elif case == "steady":
     # from the power-down operating point, nothing preset, against the running levels of a short run
-    before = reference(corner)
+    _, before = reference(corner)
     release = STEADY_RELEASE
     steady_pd = f"pwl(0 {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    time, vout, gate_a, gate_b = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
-                                     "* no preset: the run starts from the power-down operating point", start=False)
+    _, time, vout, gate_a, gate_b = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
+                                        "* no preset: the run starts from the power-down operating point", start=False)
 else:
     raise SystemExit("wake.py takes the case: pause or steady")
 lsb = (before[0] - before[1]) / 127

@@ -95,3 +95,73 @@ The plan was read against the specification by reviewers who had no part in it. 
      - moderate
      - Nothing stopped working. At ss with best-case passives the smallest trim step is 0.347 ps of skew, just under the 0.35 ps floor of the trim budget (average 0.372 ps), and the gate edge is 44 ps as at slow, which stands in signoff/pending (doc/crossed_corners.md). The trim step has no row, so it is listed here and in the README.
      - `make crossed`, run outside CI
+
+Third round
+-----------
+
+The landed circuit was read again with its netlists, decks and waveforms, one slow deck was run again with corrected presets, and the revised plan was reviewed once more. Findings 19 to 32 come from that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - (19) Every bench preset both multiplexer gates from one coupling and one driver duty at every corner and trim code, and the gate bias takes a microsecond to correct them. In the slow tone the two gates sat 14.5 mV apart, which made 2.4 ps of output skew, and the sfdr bench read it as a 3.1 ps detector offset.
+     - serious
+     - dacbench.gate_preset finds each gate's own preset at the bench's corner and trim code from short runs of the whole circuit, and every deck that starts from it checks its gate means on its own record and runs once more from moved presets where they miss (doc/notes/gate_preset.rst).
+     - ga_mean_mv and gb_mean_mv printed by sfdr, sfdr_low, fullscale, crossover, model, wake and wake_pause at every corner they run; tests/test_gates.py
+   * - (20) The power-down deck and the wake deck from the power-down steady state preset the retimer latches and switch gates, so both started with the retimer rails near vdd instead of their leakage balance.
+     - minor
+     - Both decks preset nothing and start from the operating point with pd high.
+     - powerdown at fast and wake at every corner, each printing the StrongARM latch nodes and the retimer rails where its window starts
+   * - (21) The step residue was put down to the sub-DAC output node, whose time constant is about 30 ps, against a measured tail of about 80 ps.
+     - moderate
+     - RESIDUE_FIX
+     - crossover bench at every corner (residue, residue_diff, overlaps); doc/notes/subdac_residue.rst
+   * - (22) sfdr at slow (40.21 dBc) held only because the sweep's null at 172.4 to 172.5 rounded to code 173.
+     - serious
+     - Removed at its cause, the gate presets of finding 19.
+     - sfdr at every corner
+   * - (23) The unit current source sits at about 0.22 V of Vds against a saturation voltage of 0.21 to 0.22 V, and at fast with best-case rppd the drop that sets it is about 0.197 V.
+     - moderate
+     - The fullscale bench prints the saturation margin of a unit current source.
+     - fullscale at every corner (sat_margin_mv)
+   * - (24) A clock that stops for a microsecond with pd low lets each gate relax to vb, and the first high phase after the restart reaches about 1.9 V at fast.
+     - moderate
+     - The clock must run whenever pd is low, and the power-up sequence holds pd high until it runs.
+     - stated in the README as an operating condition; the datasheet is not written yet
+   * - (25) The CPU budget could not be met at its own rates: the wake decks alone were about 88 CPU minutes and the sfdr tones about 49.
+     - serious
+     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points.
+     - the CPU line that .ci/run prints, recorded in the README
+   * - (26) A model trim that is a straight line through two codes cannot see a wrong bit weight.
+     - serious
+     - The model takes the eight bit weights of delay_trim from a block bench at its corner.
+     - the model is not built yet, and stands in signoff/pending with the delay_trim fault
+   * - (27) A tolerance of 1 mV on each gate mean allows 2 mV between them, about 0.33 ps of skew at slow.
+     - serious
+     - The two gate means may also differ by at most 0.3 mV.
+     - every deck that presets the gates (finding 19); tests/test_gates.py
+   * - (28) The sfdr bench turned the distance between the two nulls into skew with the driver-duty step, while the output moves 0.16 to 0.21 ps a code.
+     - moderate
+     - detector_offset_ps is the code distance times the output's own skew per code, from the sweep's static runs.
+     - sfdr at every corner (skew_per_code_ps, duty_skew_per_code_ps)
+   * - (29) A deck that starts from an operating point does not notice ngspice's fall-back to a transient operating point, and the StrongARM's set-reset latch is bistable in power-down.
+     - minor
+     - Such decks fail on that note and print the latch's two nodes.
+     - powerdown and wake (steady)
+   * - (30) The gate_edge row's out_of_reach listed sentences, which signoff reads as missing files.
+     - minor
+     - out_of_reach names three records of attempts, one file each (doc/attempts).
+     - signoff/mux_core.toml
+   * - (31) The full search on transistors takes about 200 CPU minutes a corner and cannot finish in a working session.
+     - moderate
+     - The search is judged on the model; `make calibration` stays a target with its last attempt recorded.
+     - the model, not built yet; the README records the last attempt
+   * - (32) Under the kit's PSP cards a device with ng fingers has less gate capacitance than the same fingers as separate devices (98 against 136 fF for a 100u switch), so an ng merge of the extraction moved the gate edges 24 ps.
+     - moderate
+     - tools/merge_fingers.py writes each extracted device as m copies of its drawn finger (43 devices for 299 fingers), and every configuration simulates that netlist through the cell's extracted key.
+     - one crossover deck at typical and the gates bench at slow on both netlists (doc/notes/merged_extraction.rst); tests/test_merge_fingers.py
