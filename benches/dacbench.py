@@ -115,7 +115,7 @@ def clock_stopped(phase_a_on):
     return f"Vclkp clk_p 0 {high}\nVclkn clk_n 0 {low}"
 
 
-def gate_lines(side, times, codes, vdd):
+def gate_lines(side, times, codes, vdd, ic=True):
     """PWL drives of one sub-DAC's 11 data pins, a high bit steering its cell to out_p.
 
     codes[k] is presented at times[k]; the first code holds from t = 0. The
@@ -124,7 +124,8 @@ def gate_lines(side, times, codes, vdd):
     The retimer's latches float in an operating point. A first capture from
     mid-rail switch gates kicked vcas down by 0.3 V, and 4 ns later it was
     still 0.18 V low, so the switch gates and every latch node start at the
-    first code, as a running retimer would hold them.
+    first code, as a running retimer would hold them. ic=False leaves that
+    .ic line out, for a deck that starts from the power-down operating point.
     """
     states = np.array([cell_states(int(code)) for code in codes])
     lines = []
@@ -145,12 +146,13 @@ def gate_lines(side, times, codes, vdd):
         node = f"{side}{cell}"
         lines.append(f"V{node} {node}_src 0 pwl({pwl})")
         lines.append(f"R{node} {node}_src {node} {DATA_SOURCE_OHM}")
-    lines.append(".ic " + " ".join(preset))
+    if ic:
+        lines.append(".ic " + " ".join(preset))
     return "\n".join(lines)
 
 
-def static_gate_lines(side, code, vdd):
-    return gate_lines(side, [0.0], [code], vdd)
+def static_gate_lines(side, code, vdd, ic=True):
+    return gate_lines(side, [0.0], [code], vdd, ic)
 
 
 def trim_lines(code, vdd):

@@ -3,14 +3,16 @@
 import os
 
 import dacbench as bench
+import steady_state
 
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LOGIC = bench.ROOT / "build" / "synth" / "dac_cal.spice"
-# Each deck starts from its power-down operating point, so only the clocks'
-# share is left to settle. At fast, the mean over 150 to 250 ns came out 25 nA
-# (0.8 %) above the one over 1.0 to 1.1 us for the analog deck and 8 nA below
-# it for the logic, so the shorter run reads 17 nA high in all.
+# Each deck starts from its power-down operating point with nothing preset, so
+# only the clocks' share is left to settle. At fast, the mean over 150 to 250 ns
+# came out 25 nA (0.8 %) above the one over 1.0 to 1.1 us for the analog deck
+# and 8 nA below it for the logic, so the shorter run reads 17 nA high in all.
 STOP = 300e-9
+WINDOW_START = STOP - 100e-9
 MID_CODE = 128
 trim = " ".join(f"trim{bit}" for bit in range(7, -1, -1))
 
@@ -19,20 +21,25 @@ if not LOGIC.is_file():
     raise bench.BenchError(f"{LOGIC} is missing: run make synth")
 
 
-def mean_current(name, body, extra_includes=()):
-    """Mean supply current over the last 100 ns, from its own run."""
+def mean_current(name, body, extra_includes=(), probes=False):
+    """Mean supply current over the last 100 ns, from its own run, and the probes at its start."""
     body = "\n".join([
         body,
         # a mean over 100 ns of an idle circuit needs no tight tolerance
         ".option reltol=1e-3",
         ".save i(vdd)",
+        *([steady_state.save_line()] if probes else []),
         f".tran 50p {STOP:g} 0 250p",
         ".control", "run",
-        f"meas tran idd avg i(vdd) from={STOP - 100e-9:g} to={STOP:g}",
+        f"meas tran idd avg i(vdd) from={WINDOW_START:g} to={STOP:g}",
+        *(steady_state.measure_lines(WINDOW_START) if probes else []),
         ".endc",
     ])
-    (idd,) = bench.need(bench.values(bench.ngspice(corner, name, body, extra_includes)), "idd")
-    return -idd
+    text = bench.ngspice(corner, name, body, extra_includes)
+    steady_state.check_start(text, name)
+    found = bench.values(text)
+    (idd,) = bench.need(found, "idd")
+    return -idd, found
 
 
 # The analog blocks and the logic share only the supply and static nets in
@@ -40,15 +47,16 @@ def mean_current(name, body, extra_includes=()):
 # transistors had to follow every edge of the 1 GHz clock, and the run did not
 # finish within the bench's 30 minutes. The trim pins hold the reset result
 # that the logic shows.
-analog = mean_current("powerdown_analog", "\n".join([
+analog, found = mean_current("powerdown_analog", "\n".join([
     bench.supplies(pd="{vdd}"), bench.clock_sources(),
-    bench.static_gate_lines("a", 127, corner.vdd),
-    bench.static_gate_lines("b", 0, corner.vdd),
+    bench.static_gate_lines("a", 127, corner.vdd, ic=False),
+    bench.static_gate_lines("b", 0, corner.vdd, ic=False),
     bench.trim_lines(MID_CODE, corner.vdd),
     "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0",
     bench.dut(),
-]))
-logic = mean_current("powerdown_logic", "\n".join([
+]), probes=True)
+state = steady_state.window_state(found, corner.vdd)
+logic, _ = mean_current("powerdown_logic", "\n".join([
     "Vdd vdd 0 {vdd}", "Vpd pd 0 {vdd}", "Vcmp cmp 0 0", "Vstart start 0 0",
     "Vcal cal_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)",
     "Rcal cal_src cal_clk 50",
@@ -56,4 +64,4 @@ logic = mean_current("powerdown_logic", "\n".join([
     f"Xcal vdd 0 cal_clk rst_n start pd cmp cmp_clk chop {trim} done clipped dac_cal",
     *(f"XCW{node} {node} 0 cparasitic c=5f" for node in ["cmp_clk", "chop", *trim.split()]),
 ]), [STDCELLS, str(LOGIC)])
-bench.emit(idd_ua=(analog + logic) * 1e6, analog_ua=analog * 1e6, logic_ua=logic * 1e6)
+bench.emit(idd_ua=(analog + logic) * 1e6, analog_ua=analog * 1e6, logic_ua=logic * 1e6, **state)

@@ -3,6 +3,7 @@
 import sys
 
 import dacbench as bench
+import steady_state
 import tone
 from wimpel.waveform import read_wrdata
 
@@ -15,25 +16,38 @@ STEADY_RELEASE = 1e-9
 MID_CODE = 128
 
 
-def run(corner, name, pd, stop, preset, start=True):
-    """One deck with static opposite codes: the differential output and both gates until stop."""
+def run(corner, name, pd, stop, probe_at=None):
+    """One deck with static opposite codes: the differential output and both gates until stop.
+
+    With probe_at, the deck presets nothing and starts from its operating point
+    with pd high, and the latch and retimer rails are read at probe_at.
+    """
+    steady = probe_at is not None
+    lines_a = bench.static_gate_lines("a", 127, corner.vdd, ic=not steady)
+    lines_b = bench.static_gate_lines("b", 0, corner.vdd, ic=not steady)
+    preset = "* no preset: the run starts from the power-down operating point" if steady else None
     body = "\n".join([
-        bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
-                            bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=preset, start=start),
+        bench.whole_circuit(corner, lines_a, lines_b, MID_CODE, pd=pd, preset=preset, start=not steady),
         ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb)",
+        *([steady_state.save_line()] if steady else []),
         # Levels to a tenth of an LSB need no tighter tolerances, and a wake deck
         # is 200 ns long. trtol=20 takes 40 % of the iterations off and moved the
         # running level by 0.05 LSB at typical.
         ".option reltol=1e-3 trtol=20",
         f".tran 5p {stop:.6g} 0 20p",
         ".control", "run",
+        *(steady_state.measure_lines(probe_at) if steady else []),
         "let vout = v(out_p) - v(out_n)",
         f"wrdata {name}.txt vout v(xdut.xmux.ga) v(xdut.xmux.gb)",
         ".endc",
     ])
-    bench.ngspice(corner, name, body)
+    text = bench.ngspice(corner, name, body)
+    state = {}
+    if steady:
+        steady_state.check_start(text, name)
+        state = steady_state.window_state(bench.values(text), corner.vdd)
     record = read_wrdata(corner.folder / f"{name}.txt", vectors=3)
-    return record.time, *record.values
+    return (record.time, *record.values), state
 
 
 def levels(time, vout, gate_a, start, stop):
@@ -55,7 +69,7 @@ def woken(time, vout, gate_a, gate_b, release, before, lsb):
 
 def reference(corner):
     """Running output levels, A on and A off, from a short run with the coupling capacitors preset."""
-    time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, None)
+    (time, vout, gate_a, _), _ = run(corner, "wake_running", "0", WINDOW)
     return levels(time, vout, gate_a, 2e-9, WINDOW - 1e-9)
 
 
@@ -65,17 +79,17 @@ if case == "pause":
     # short pause, with the coupling capacitors preset to their running charge
     release = RUN_BEFORE + PAUSE
     pause_pd = f"pwl(0 0 {RUN_BEFORE:g} 0 {RUN_BEFORE + EDGE:g} {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, None)
+    (time, vout, gate_a, gate_b), state = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW)
     before = levels(time, vout, gate_a, 2e-9, RUN_BEFORE - 1e-9)
 elif case == "steady":
     # from the power-down operating point, nothing preset, against the running levels of a short run
     before = reference(corner)
     release = STEADY_RELEASE
     steady_pd = f"pwl(0 {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    time, vout, gate_a, gate_b = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
-                                     "* no preset: the run starts from the power-down operating point", start=False)
+    (time, vout, gate_a, gate_b), state = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
+                                              probe_at=release + WAKE)
 else:
     raise SystemExit("wake.py takes the case: pause or steady")
 lsb = (before[0] - before[1]) / 127
 error, peak = woken(time, vout, gate_a, gate_b, release, before, lsb)
-bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3)
+bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3, **state)
