@@ -1,6 +1,7 @@
 """Differential full-scale swing with the multiplexer running: all codes high, then all low."""
 
 import dacbench as bench
+import headroom
 from wimpel.waveform import read_wrdata
 
 HALF = 8
@@ -16,25 +17,29 @@ def window(first):
 
 
 def deck(gates):
+    windows = {"high": window(0), "low": window(HALF)}
     body = "\n".join([
         bench.whole_circuit(corner, bench.gate_lines("a", TIMES, CODES, corner.vdd),
                             bench.gate_lines("b", TIMES, CODES, corner.vdd), 128, preset=preset.shifted(gates).ic),
         f".save v(out_p) v(out_n) {' '.join(bench.GATES)}",
+        headroom.save_lines(),
         f".tran 5p {STOP:.6g} 0 10p",
         ".control", "run",
         "let vout = v(out_p) - v(out_n)",
         f"meas tran high avg vout {window(0)}",
         f"meas tran low avg vout {window(HALF)}",
+        *headroom.measure_lines(windows),
         "set wr_vecnames",
         f"wrdata fullscale.txt {' '.join(bench.GATES)}",
         ".endc",
     ])
-    high, low = bench.need(bench.values(bench.ngspice(corner, "fullscale", body)), "high", "low")
+    found = bench.values(bench.ngspice(corner, "fullscale", body))
+    high, low = bench.need(found, "high", "low")
     record = read_wrdata(corner.folder / "fullscale.txt", vectors=3)
-    return (high, low), bench.record_offsets("fullscale", record, SETTLED, round((STOP - SETTLED) / bench.PERIOD))
+    return (high, low, *headroom.worst_margin(found, windows)), bench.record_offsets("fullscale", record, SETTLED, round((STOP - SETTLED) / bench.PERIOD))
 
 
 corner = bench.Corner()
 preset = bench.gate_preset(corner, 128)
-high, low = bench.own_gates("fullscale", deck)
-bench.emit(swing_mvpp=(high - low) * 1e3, **bench.gate_figures())
+high, low, margin, vds = bench.own_gates("fullscale", deck)
+bench.emit(swing_mvpp=(high - low) * 1e3, sat_margin_mv=margin * 1e3, source_vds_mv=vds * 1e3, **bench.gate_figures())

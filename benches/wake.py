@@ -3,6 +3,7 @@
 import sys
 
 import dacbench as bench
+import steady_state
 import tone
 from wimpel.waveform import read_wrdata
 
@@ -19,46 +20,54 @@ MID_CODE = 128
 OPTIONS = ".option reltol=1e-3 trtol=20"
 
 
-def run(corner, name, pd, stop, preset=None, start=True, running=None, gates=None):
-    """One deck with static opposite codes: the shifts of its gate presets, the differential output and both gates.
+def run(corner, name, pd, stop, running=None, gates=None, probe_at=None):
+    """One deck with static opposite codes: the shifts of its gate presets, its record and its steady-state probes.
 
     running is the end of the stretch, from 2 ns, that runs on from the gate
     preset; its gate means are checked against vb. Where gates (the shifts of
     the gate presets) are not given, a deck that misses runs again from
-    presets moved by its miss. Without running the deck takes preset as its
-    own .ic lines.
+    presets moved by its miss. With probe_at instead, the deck presets
+    nothing and starts from its operating point with pd high, and the latch
+    and retimer rails are read at probe_at. Returns the shifts, the time and
+    the output and both gates, and the probes.
     """
+    steady = probe_at is not None
     used = {}
 
     def deck(shift):
         used["gates"] = shift
-        lines = bench.gate_preset(corner, MID_CODE).shifted(shift).ic if running else preset
+        lines_a = bench.static_gate_lines("a", 127, corner.vdd, ic=not steady)
+        lines_b = bench.static_gate_lines("b", 0, corner.vdd, ic=not steady)
+        preset = ("* no preset: the run starts from the power-down operating point" if steady
+                  else bench.gate_preset(corner, MID_CODE).shifted(shift).ic)
         body = "\n".join([
-            bench.whole_circuit(corner, bench.static_gate_lines("a", 127, corner.vdd),
-                                bench.static_gate_lines("b", 0, corner.vdd), MID_CODE, pd=pd, preset=lines, start=start),
-            ".save v(out_p) v(out_n) v(xdut.xmux.ga) v(xdut.xmux.gb) v(xdut.xmux.vb)",
+            bench.whole_circuit(corner, lines_a, lines_b, MID_CODE, pd=pd, preset=preset, start=not steady),
+            f".save v(out_p) v(out_n) {' '.join(bench.GATES)}",
+            *([steady_state.save_line()] if steady else []),
             OPTIONS,
             f".tran 5p {stop:.6g} 0 20p",
             ".control", "run",
+            *(steady_state.measure_lines(probe_at) if steady else []),
             "let vout = v(out_p) - v(out_n)",
             "set wr_vecnames",
             f"wrdata {name}.txt vout {' '.join(bench.GATES)}",
             ".endc",
         ])
-        bench.ngspice(corner, name, body)
+        text = bench.ngspice(corner, name, body)
         record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
-        if not running:
-            return record, None
-        return record, bench.record_offsets(name, record, 2e-9, round((running - 2e-9) / bench.PERIOD))
+        if steady:
+            steady_state.check_start(text, name)
+            return (record, steady_state.window_state(bench.values(text), corner.vdd)), None
+        return (record, {}), bench.record_offsets(name, record, 2e-9, round((running - 2e-9) / bench.PERIOD))
 
-    if not running:
-        record, _ = deck((0.0, 0.0))
+    if steady:
+        (record, state), _ = deck((0.0, 0.0))
     elif gates is None:
-        record = bench.own_gates(name, deck)
+        record, state = bench.own_gates(name, deck)
     else:
-        record, offsets = deck(gates)
+        (record, state), offsets = deck(gates)
         bench.accept_gates(name, offsets)
-    return used["gates"], record.time, *record.values[:3]
+    return used["gates"], (record.time, *record.values[:3]), state
 
 
 def levels(time, vout, gate_a, start, stop):
@@ -80,7 +89,7 @@ def woken(time, vout, gate_a, gate_b, release, before, lsb):
 
 def reference(corner):
     """Running output levels, A on and A off, from a short run with the coupling capacitors preset."""
-    gates, time, vout, gate_a, _ = run(corner, "wake_running", "0", WINDOW, running=WINDOW)
+    gates, (time, vout, gate_a, _), _ = run(corner, "wake_running", "0", WINDOW, running=WINDOW)
     return gates, levels(time, vout, gate_a, 2e-9, WINDOW - 1e-9)
 
 
@@ -93,18 +102,18 @@ if case == "pause":
     # The short running deck finds the gate presets that this deck's own first 6 ns hold on vb,
     # so that the long deck runs once.
     gates, _ = reference(corner)
-    _, time, vout, gate_a, gate_b = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW, running=RUN_BEFORE,
-                                        gates=gates)
+    _, (time, vout, gate_a, gate_b), state = run(corner, "wake_pause", pause_pd, release + WAKE + WINDOW,
+                                                 running=RUN_BEFORE, gates=gates)
     before = levels(time, vout, gate_a, 2e-9, RUN_BEFORE - 1e-9)
 elif case == "steady":
     # from the power-down operating point, nothing preset, against the running levels of a short run
     _, before = reference(corner)
     release = STEADY_RELEASE
     steady_pd = f"pwl(0 {{vdd}} {release:g} {{vdd}} {release + EDGE:g} 0)"
-    _, time, vout, gate_a, gate_b = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
-                                        "* no preset: the run starts from the power-down operating point", start=False)
+    _, (time, vout, gate_a, gate_b), state = run(corner, "wake_steady", steady_pd, release + WAKE + WINDOW,
+                                                 probe_at=release + WAKE)
 else:
     raise SystemExit("wake.py takes the case: pause or steady")
 lsb = (before[0] - before[1]) / 127
 error, peak = woken(time, vout, gate_a, gate_b, release, before, lsb)
-bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3, **bench.gate_figures())
+bench.emit(error_lsb=error, gate_peak_v=peak, lsb_mv=lsb * 1e3, **state, **bench.gate_figures())
