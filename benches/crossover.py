@@ -82,6 +82,7 @@ corner = bench.Corner()
 threshold, on_level = thresholds(corner)
 figures = {name: [] for name in ("margin", "high", "after_off", "residue", "residue_diff", "data")}
 crossovers = {}
+shift = (0.0, 0.0)
 figures["share"] = [off_share(corner)]
 for trim_code in (0, 128, 255):
     name = f"crossover_{trim_code}"
@@ -110,7 +111,8 @@ for trim_code in (0, 128, 255):
         record = read_wrdata(corner.folder / f"{name}.txt", vectors=len(vectors), singlescale=True)
         return record, bench.record_offsets(name, record, GATES_FROM, round((stop - GATES_FROM) / bench.PERIOD))
 
-    record = bench.own_gates(name, deck)
+    # the data move both gate means alike at every code, so each deck starts from the shifts of the one before
+    record, shift = bench.own_gates(name, deck, shift)
     time = record.time
     out_p, _, gate_a, gate_b, dump_p, dump_n, vb = record.values[:7]
     clocks = {side: record.values[7 + 2 * index:9 + 2 * index] for index, side in enumerate(SIDES)}

@@ -531,17 +531,17 @@ def check_gates(name, record, start, count):
     return accept_gates(name, record_offsets(name, record, start, count))
 
 
-def own_gates(name, run_deck):
+def own_gates(name, run_deck, shift=(0.0, 0.0)):
     """A deck run from the gate preset and, where its own gate means miss, once more with the presets moved.
 
     The gate means follow the deck's data and tolerances by up to a few
-    millivolts (at slow, code 0, the crossover deck read +0.7 and -1.4 mV
+    millivolts (at slow, code 0, the crossover deck read +0.7 and -1.3 mV
     from a preset that its static preset run held within 0.2 mV), so a deck
     that misses runs again with each gate's preset moved by its miss.
-    run_deck takes the shifts of gate A and gate B in volts and returns
-    (result, offsets). The bench fails if the second run misses too.
+    run_deck takes the shifts of gate A and gate B in volts, starting from
+    shift, and returns (result, offsets). Returns the result and the shifts
+    it ran with. The bench fails if the second run misses too.
     """
-    shift = (0.0, 0.0)
     for attempt in (1, 2):
         result, offsets = run_deck(shift)
         try:
@@ -552,7 +552,7 @@ def own_gates(name, run_deck):
             shift = (shift[0] - offsets[0] / FOLLOWS[0], shift[1] - offsets[1] / FOLLOWS[1])
             continue
         _gate_offsets.append(offsets)
-        return result
+        return result, shift
 
 
 def gate_figures():

@@ -41,5 +41,5 @@ def deck(gates):
 
 corner = bench.Corner()
 preset = bench.gate_preset(corner, 128)
-high, low, margin, vds = bench.own_gates("fullscale", deck)
+(high, low, margin, vds), _ = bench.own_gates("fullscale", deck)
 bench.emit(swing_mvpp=(high - low) * 1e3, sat_margin_mv=margin * 1e3, source_vds_mv=vds * 1e3, **bench.gate_figures())

@@ -188,18 +188,25 @@ def filter_run(corner, duty):
 
 def main():
     corner = bench.Corner()
-    presets = {code: bench.gate_preset(corner, code, final=True) for code in TRIM_CODES}
-    levels = bench.held_levels(corner, presets[TRIM_CODES[0]], HELD, name="model_dc")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    # A held state needs only one switch on and the other off: the gate levels
+    # of code 64's own preset against the first guess moved both held levels by 9 uV at typical.
+    levels = bench.held_levels(corner, bench.first_guess(corner, MID_CODE), HELD, name="model_dc")
     swing_a, swing_b = swings(levels["a_high"], levels["a_low"], levels["b_high"], levels["b_low"])
     error = gain_mismatch(swing_b, swing_a) * 100
     figures = {"gain_mismatch_pct": abs(error), "gain_error_pct": error}
-    figures.update(skew_figures(corner, levels, presets))
-    common_mode = np.mean([preset.means[side] for preset in presets.values() for side in ("drive_a", "drive_b")])
+    # The skew runs, the filter's step response and ripple come from the corner,
+    # so a mismatch sample gives its DC levels and comparator offset only.
+    if sample:
+        common_mode = corner.vdd * bench.DRIVER_DUTY
+    else:
+        presets = {code: bench.gate_preset(corner, code, final=True) for code in TRIM_CODES}
+        figures.update(skew_figures(corner, levels, presets))
+        common_mode = np.mean([preset.means[side] for preset in presets.values() for side in ("drive_a", "drive_b")])
     figures["cmp_offset_mv"] = comparator_offset(corner, common_mode)
-    # the model takes the filter's step response and ripple from its corner, so a mismatch sample skips them
-    if not os.environ.get("SIGNOFF_SEED"):
-        figures.update(filter_run(corner, common_mode / corner.vdd))
-    bench.emit(**figures, **bench.gate_figures())
+    if not sample:
+        figures.update(filter_run(corner, common_mode / corner.vdd), **bench.gate_figures())
+    bench.emit(**figures)
 
 
 if __name__ == "__main__":

@@ -8,9 +8,10 @@ import steady_state
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 LOGIC = bench.ROOT / "build" / "synth" / "dac_cal.spice"
 # Each deck starts from its power-down operating point with nothing preset, so
-# only the clocks' share is left to settle. At fast, the mean over 150 to 250 ns
-# came out 25 nA (0.8 %) above the one over 1.0 to 1.1 us for the analog deck
-# and 8 nA below it for the logic, so the shorter run reads 17 nA high in all.
+# only the clocks' share is left to settle. At fast, in the decks of 862b3ad
+# (whose retimers were still preset), the mean over 150 to 250 ns came out
+# 25 nA above the one over 1.0 to 1.1 us for the analog deck and 8 nA below it
+# for the logic, so the shorter run read 17 nA high in all.
 STOP = 300e-9
 WINDOW_START = STOP - 100e-9
 MID_CODE = 128

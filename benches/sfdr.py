@@ -87,7 +87,7 @@ def filter_output(corner, code, state, filter_nodes, chop):
         vout = mean_over_periods(record.time, record["vout"], start, bench.PERIOD, 4)
         return (level, vout), bench.record_offsets(name, record, start, 4)
 
-    return bench.own_gates(name, deck)
+    return bench.own_gates(name, deck)[0]
 
 
 def sweep(corner):
@@ -130,9 +130,8 @@ def sweep(corner):
     if output_step <= 0:
         raise bench.BenchError(f"the output skew falls with the trim code ({output_step:.3g} ps a code)")
     output_near = output_skew_ps((vout_straight + vout_swapped) / 2, levels["a_high"], levels["b_low"])
-    return {
+    return code, {
         "sweep_null_code": null,
-        "trim_code": code,
         "clipped": int(clipped),
         "filter_reading_mv": reading * 1e3,
         # skew is half the hold-time difference, and each code moves only drv_a's width
@@ -149,9 +148,9 @@ if len(sys.argv) > 1:
     sys.exit()
 
 try:
-    found = sweep(corner)
+    code, found = sweep(corner)
 except SweepError as error:
     raise bench.BenchError(f"detector sweep: {error}")
-figures, spectrum = tone.run(corner, "sfdr", tone_bin=57, trim_code=found["trim_code"])
+figures, spectrum = tone.run(corner, "sfdr", tone_bin=57, trim_code=code)
 offset = abs(found["output_null_code"] - found["sweep_null_code"]) * found["skew_per_code_ps"]
 bench.emit(**figures, **found, detector_offset_ps=offset, **bench.gate_figures())

@@ -71,7 +71,7 @@ def run(corner, name, tone_bin, trim_code):
             raise bench.BenchError("the run is shorter than the record")
         return (idd, record, start), bench.record_offsets(name, record, start, SAMPLES // 2)
 
-    idd, record, start = bench.own_gates(name, deck)
+    (idd, record, start), _ = bench.own_gates(name, deck)
     time = record.time
     spectrum = measure_tone(time, record.values[0], start, tone_bin)
     (corner.folder / f"{name}.t0").write_text(f"{start:.12g}\n")

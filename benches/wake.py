@@ -63,7 +63,7 @@ def run(corner, name, pd, stop, running=None, gates=None, probe_at=None):
     if steady:
         (record, state), _ = deck((0.0, 0.0))
     elif gates is None:
-        record, state = bench.own_gates(name, deck)
+        (record, state), _ = bench.own_gates(name, deck)
     else:
         (record, state), offsets = deck(gates)
         bench.accept_gates(name, offsets)
