@@ -13,16 +13,18 @@ XMD vss vddr vss vss sg13_lv_nmos w=800u l=1u ng=80 as=137p ad=136p ps=1640u pd=
 
 * local clock
 * The phase sees only the rppd into one small gate. Its length sets the code
-* change after switch-off: 4u more moved it by 18 ps at fast and 30 ps at slow.
-XR1 ck ck_rc vss rppd w=0.5u l=12u b=0
-XP2 ck_s ck_rc vddr vddr sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=6.68u pd=3.34u
-XN2 ck_s ck_rc vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* change after switch-off. 4.4u into the 2.75 times wider first inverter keeps
+* the delay that 12u gave into the old one.
+XR1 ck ck_rc vss rppd w=0.5u l=4.4u b=0
+XP2 ck_s ck_rc vddr vddr sg13_lv_pmos w=8.25u l=0.13u ng=2 as=2.81p ad=1.57p ps=18.4u pd=9.19u
+XN2 ck_s ck_rc vss vss sg13_lv_nmos w=4.125u l=0.13u as=1.4p ad=1.4p ps=10.1u pd=10.1u
 * ckd falls first and opens the slaves' pull-ups, which pull switch gates low
-XP3 ckd ck_s vddr vddr sg13_lv_pmos w=8u l=0.13u ng=4 as=1.9p ad=1.36p ps=13.4u pd=9.36u
-XN3 ckd ck_s vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.7u
+* 2.75 times the first retimer's clock buffers, as the slaves and masters they load
+XP3 ckd ck_s vddr vddr sg13_lv_pmos w=22u l=0.13u ng=4 as=5.23p ad=3.74p ps=36.9u pd=25.7u
+XN3 ckd ck_s vss vss sg13_lv_nmos w=44u l=0.13u ng=8 as=9.35p ad=7.48p ps=64.4u pd=51.4u
 * ckb rises a stage later, so the other gate of each pair rises after its partner has fallen
-XP4 ckb ckd vddr vddr sg13_lv_pmos w=12u l=0.13u ng=6 as=2.4p ad=2.04p ps=18.7u pd=14.4u
-XN4 ckb ckd vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.02p ps=9.36u pd=6.68u
+XP4 ckb ckd vddr vddr sg13_lv_pmos w=33u l=0.13u ng=6 as=6.6p ad=5.61p ps=51.4u pd=39.6u
+XN4 ckb ckd vss vss sg13_lv_nmos w=16.5u l=0.13u ng=3 as=3.74p ad=2.81p ps=25.7u pd=18.4u
 
 * binary cells
 X0 vddr vss ckd ckb d0 sw_p0 sw_n0 retimer_cell units=1
@@ -51,20 +53,21 @@ XCWR vddr vss cparasitic c=20f
 .subckt retimer_cell vdd vss ckd ckb d sw_p sw_n units=16
 * 5 fF of wire on each switch gate counts as 1.3 units of gate
 .param fraction={(units + 1.3)/17.3}
-.param wn={5u*fraction} wp={3u*max(fraction, 0.25)}
+.param wn={10u*fraction} wp={12u*max(fraction, 0.25)}
 .param ws={max(2u*(wn+wp)/8u, 0.3u)}
 
 * master, transparent while ckd is high
-XMP1 ma d vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMP2 m ckb ma vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMN2 m ckd mb vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMN1 mb d vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMP3 mi m vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMN3 mi m vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* 3.3u/1.65u: the 1.2u/0.6u master left m at 0.85 V when ckd fell at slow
+* once the slaves had grown for the stronger drivers
+XMP1 ma d vdd vdd sg13_lv_pmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+XMP2 m ckb ma vdd sg13_lv_pmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+XMN2 m ckd mb vss sg13_lv_nmos w=1.65u l=0.13u as=0.56p ad=0.56p ps=3.98u pd=3.98u
+XMN1 mb d vss vss sg13_lv_nmos w=1.65u l=0.13u as=0.56p ad=0.56p ps=3.98u pd=3.98u
+XMP3 mi m vdd vdd sg13_lv_pmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+XMN3 mi m vss vss sg13_lv_nmos w=1.65u l=0.13u as=0.56p ad=0.56p ps=3.98u pd=3.98u
 
 * slaves, transparent while ckd is low
-* scaled with the driver that they feed, so the binary and unary gates fall
-* within 8 ps of each other at fast and 27 ps at slow
+* scaled with the driver that they feed, so the binary and unary gates fall together
 XAP1 ya m vdd vdd sg13_lv_pmos w={ws*2} l=0.13u as={ws*0.68u} ad={ws*0.68u} ps={2*(ws*2+0.34u)} pd={2*(ws*2+0.34u)}
 XAP2 y_p ckd ya vdd sg13_lv_pmos w={ws*2} l=0.13u as={ws*0.68u} ad={ws*0.68u} ps={2*(ws*2+0.34u)} pd={2*(ws*2+0.34u)}
 XAN2 y_p ckb yb vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
@@ -75,8 +78,11 @@ XBN2 y_n ckb zb vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={
 XBN1 zb mi vss vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
 
 * switch gate drivers
-* 5u pull-down and 3u pull-up for the 66 fF of a unary gate: the pull-up is
-* weaker and starts a stage later, so a pair crosses low
+* 10u pull-down and 12u pull-up for a unary gate. The gate takes about 60 fC
+* from 0 to 1.08 V, and at slow a 3u pull-up gave 0.3 mA against 1.24 mA of a
+* 5u pull-down, so the rising gate took 400 ps and was still rising when the
+* multiplexer switch turned on again. The pull-up still starts a stage later,
+* so a pair crosses low (0.16 V at slow).
 XDP1 sw_p y_p vdd vdd sg13_lv_pmos w={wp} l=0.13u
 + as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XDN1 sw_p y_p vss vss sg13_lv_nmos w={wn} l=0.13u
