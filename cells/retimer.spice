@@ -4,11 +4,9 @@
 + sw_n10 sw_n9 sw_n8 sw_n7 sw_n6 sw_n5 sw_n4 sw_n3 sw_n2 sw_n1 sw_n0
 
 * supply header, off in power-down
-* 400u/0.3u: 160 nA at fast and 85 C, an eighth of a 0.13u device's leakage
-* for half its current; about 14 ohm at slow. At 200u the rail fell 70 mV
-* when the stronger drivers switched and took 270 ps to come back, which
-* slowed the code change at slow by about 40 ps.
-XMH vddr pd vdd vdd sg13_lv_pmos w=400u l=0.3u ng=40 as=69.8p ad=68p ps=840u pd=828u
+* 200u/0.3u: 80 nA at fast and 85 C, an eighth of a 0.13u device's leakage
+* for half its current; about 27 ohm at slow
+XMH vddr pd vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=34.9p ad=34p ps=420u pd=414u
 * 800 um2 of gate, about 10 pF at typical: holds the rail while the clock and
 * the rising switch gates draw their charge
 XMD vss vddr vss vss sg13_lv_nmos w=800u l=1u ng=80 as=137p ad=136p ps=1640u pd=1632u
