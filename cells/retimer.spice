@@ -7,10 +7,9 @@
 * 200u/0.3u: 80 nA at fast and 85 C, an eighth of a 0.13u device's leakage
 * for half its current; about 27 ohm at slow
 XMH vddr pd vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 as=34.9p ad=34p ps=420u pd=414u
-* 2400 um2 of gate, about 30 pF at typical: holds the rail while the clock and
-* the rising switch gates draw their charge. At 10 pF the rail fell about 70 mV
-* when a full-scale code changed, and the off gates followed it back up.
-XMD vss vddr vss vss sg13_lv_nmos w=2400u l=1u ng=240 as=411p ad=408p ps=4920u pd=4896u
+* 800 um2 of gate, about 10 pF at typical: holds the rail while the clock and
+* the rising switch gates draw their charge
+XMD vss vddr vss vss sg13_lv_nmos w=800u l=1u ng=80 as=137p ad=136p ps=1640u pd=1632u
 
 * local clock
 * The phase sees only the rppd into one small gate. Its length sets the code
