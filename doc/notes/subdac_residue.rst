@@ -1,7 +1,7 @@
 Sub-DAC step residue at switch-on
 =================================
 
-The crossover bench steps each sub-DAC from full scale to zero on the dummy and reads its level as its multiplexer switch turns on again. Before the work below it read 2.0 %, 3.5 % and 0.8 % at typical, slow and fast against the 2e-3 budget, and A and B differed by 1.0, 2.2 and 0.3 % (README figures on 862b3ad, whose cells are those of 65df867). We used to put this down to the time constant of the sub-DAC node that had just been switched off. Probing shows that this node settles in 26 ps and that the tail came from the switch gates.
+The crossover bench steps each sub-DAC from full scale to zero on the dummy and reads its level as its multiplexer switch turns on again. Before the work below it read 2.0 %, 3.5 % and 0.8 % at typical, slow and fast against the 2e-3 budget, and A and B differed by 1.0, 2.2 and 0.3 % (the results table on 862b3ad, whose cells are those of 65df867). We used to put this down to the time constant of the sub-DAC node that had just been switched off. Probing shows that this node settles in 26 ps and that the tail came from the switch gates.
 
 How it was probed
 -----------------
@@ -76,7 +76,7 @@ The retimer's switch gate drivers are now 10u (pull-down) and 12u (pull-up) for 
      - residue typ / slow / fast
      - residue_diff typ / slow / fast
      - code_after_off_ps typ / slow / fast
-   * - before (862b3ad, README)
+   * - before (862b3ad, results table)
      - 0.0202 / 0.0348 / 0.0084
      - 0.0098 / 0.0215 / 0.0034
      - 72.8 / 109.0 / 47.4
@@ -87,7 +87,7 @@ The retimer's switch gate drivers are now 10u (pull-down) and 12u (pull-up) for 
 
 The other crossover figures stay met on d9eece3 (margin_v 0.315, 0.241 and 0.479 V, gate_high_v 1.087, 1.078 and 1.208 V, data_margin_ps 298, 308 and 208, off_share_pct at most 0.0036 %). The fullscale bench gives 286.2 mV at slow, as before, and the powerdown bench 4.779 uA at fast against 4.768 uA. The retimer sits behind its header in power-down, so its larger devices add almost no leakage. A copy of the typical crossover_255 deck draws 19.9 mA over 1 to 6 ns against 18.5 mA with the old retimer, so the power row (22.3 mW on 862b3ad, at most 45 mW) should rise by about 1.7 mW. The sfdr bench that prints it was not run.
 
-Two more changes were run and not kept (the attempt records residue_2 and residue_3 in doc/attempts). A header twice as wide moved the code change 15 ps sooner at slow and took the residue there from 0.0150 to 0.0133, but its leakage used 0.14 uA of the 0.22 uA left under the power-down limit and the fast residue rose to 0.0025. Three times the rail decoupling met both residue rows at fast (0.0017 and 0.00082) but left the slow residue at 0.0150 and widened the slow A/B difference to 0.0090.
+Two more changes were run and not kept, and they are recorded as residue attempts 2 and 3. A header twice as wide moved the code change 15 ps sooner at slow and took the residue there from 0.0150 to 0.0133, but its leakage used 0.14 uA of the 0.22 uA left under the power-down limit and the fast residue rose to 0.0025. Three times the rail decoupling met both residue rows at fast (0.0017 and 0.00082) but left the slow residue at 0.0150 and widened the slow A/B difference to 0.0090.
 
 What is left
 ------------
