@@ -251,10 +251,15 @@ class Preset:
         return Preset(self.code, self.gate_a + shift[0], self.gate_b + shift[1], self.vb, self.duty_a, self.duty_b,
                       self.vdd)
 
-    def next(self, history):
-        """The preset for the next run, from each gate's (preset, offset) pairs and this run's driver means."""
-        return Preset(self.code, next_preset(history[0], FOLLOWS[0]), next_preset(history[1], FOLLOWS[1]), self.vb,
-                      self.means["drive_a"] / self.vdd, self.means["drive_b"] / self.vdd, self.vdd)
+    def next(self, history, vb):
+        """The preset for the next run, from each gate's (preset above vb, offset) pairs and this run's driver means.
+
+        vb is a function of the two driver duties, and the gates ride on it.
+        """
+        duty_a, duty_b = self.means["drive_a"] / self.vdd, self.means["drive_b"] / self.vdd
+        level = vb(duty_a, duty_b)
+        gate_a, gate_b = (level + next_preset(runs, follows) for runs, follows in zip(history, FOLLOWS))
+        return Preset(self.code, gate_a, gate_b, level, duty_a, duty_b, self.vdd)
 
 
 def ic_lines(values):
@@ -333,24 +338,45 @@ _vb = {}
 _presets = {}
 
 
-def divider_vb(corner):
-    """vb from the power-down operating point, where no gate current flows."""
+# (phase A on, drv_a high, drv_b high) of the three states that the drivers run through
+DRIVER_STATES = {"a": (1, 1, 0), "b": (0, 0, 1), "both": (1, 1, 1)}
+
+
+def driver_states_vb(corner):
+    """vb at the operating point with pd low in each state of the drivers: A high, B high, both high.
+
+    vb is a slow node (about 1 us) whose running level is set by the divider
+    and the leakage of the power-down hold gates at the driver outputs, which
+    depends on which driver is high. At fast and 85 C that leakage puts vb
+    about 0.1 V under its power-down level, so vb is preset from these
+    states, weighted by the time the drivers spend in each.
+    """
     if corner.folder not in _vb:
-        body = "\n".join([supplies(pd="{vdd}"), clock_stopped(False), static_gate_lines("a", 0, corner.vdd),
-                          static_gate_lines("b", 0, corner.vdd), trim_lines(128, corner.vdd),
-                          "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
-                          ".control", "op", "print v(xdut.xmux.vb)", ".endc"])
-        text = ngspice(corner, "preset_op", body)
-        match = re.search(r"v\(xdut\.xmux\.vb\)\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError("the preset run printed no vb")
-        _vb[corner.folder] = float(match[1])
+        control = []
+        for state, (phase_a, high_a, high_b) in DRIVER_STATES.items():
+            control += [f"alterparam on_a={phase_a}", f"alterparam high_a={high_a}", f"alterparam high_b={high_b}",
+                        "reset", "tran 1p 2p", f"meas tran vb_{state} find v(xdut.xmux.vb) at=1p"]
+        body = "\n".join([".param on_a=1 high_a=1 high_b=0", supplies(),
+                          "Vclkp clk_p 0 {vdd*on_a}", "Vclkn clk_n 0 {vdd*(1-on_a)}",
+                          static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
+                          trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
+                          ".ic v(xdut.drv_a)={vdd*high_a} v(xdut.drv_b)={vdd*high_b}",
+                          ".save v(xdut.xmux.vb)", ".control", *control, ".endc"])
+        found = values(ngspice(corner, "preset_vb", body))
+        _vb[corner.folder] = dict(zip(DRIVER_STATES, need(found, *(f"vb_{state}" for state in DRIVER_STATES))))
     return _vb[corner.folder]
+
+
+def running_vb(corner, duty_a, duty_b):
+    """vb's running level for these driver duties: the drivers never are both low, so each is alone high
+    for one minus the other's duty, and both are high for the rest."""
+    states = driver_states_vb(corner)
+    return (1 - duty_b) * states["a"] + (1 - duty_a) * states["b"] + (duty_a + duty_b - 1) * states["both"]
 
 
 def first_guess(corner, trim_code):
     """At t = 0 phase A is high: gate A sits above its mean by the coupled swing times the time drv_a is low."""
-    vb = divider_vb(corner)
+    vb = running_vb(corner, DRIVER_DUTY, DRIVER_DUTY)
     coupled = COUPLING * corner.vdd
     return Preset(trim_code, vb + coupled * (1 - DRIVER_DUTY), vb - coupled * DRIVER_DUTY, vb,
                   DRIVER_DUTY, DRIVER_DUTY, corner.vdd)
@@ -369,8 +395,9 @@ def neighbour_guess(corner, known, trim_code):
         gate_slope = (other.gate_a - nearest.gate_a) / (other.code - nearest.code)
         duty_slope = (other.duty_a - nearest.duty_a) / (other.code - nearest.code)
     step = trim_code - nearest.code
-    return Preset(trim_code, nearest.gate_a + gate_slope * step, nearest.gate_b, nearest.vb,
-                  nearest.duty_a + duty_slope * step, nearest.duty_b, corner.vdd)
+    duty_a = nearest.duty_a + duty_slope * step
+    return Preset(trim_code, nearest.gate_a + gate_slope * step, nearest.gate_b,
+                  running_vb(corner, duty_a, nearest.duty_b), duty_a, nearest.duty_b, corner.vdd)
 
 
 def preset_run(corner, preset, name):
@@ -418,9 +445,9 @@ def gate_preset(corner, trim_code, final=False):
         preset = known[trim_code]
         if final or max(map(abs, preset.offsets)) <= PRESET_TOLERANCE:
             return preset
-        history[0].append((preset.gate_a, preset.offsets[0]))
-        history[1].append((preset.gate_b, preset.offsets[1]))
-        preset = preset.next(history)
+        history[0].append((preset.gate_a - preset.vb, preset.offsets[0]))
+        history[1].append((preset.gate_b - preset.vb, preset.offsets[1]))
+        preset = preset.next(history, lambda duty_a, duty_b: running_vb(corner, duty_a, duty_b))
     elif known:
         preset = neighbour_guess(corner, known, trim_code)
     else:
@@ -436,9 +463,9 @@ def gate_preset(corner, trim_code, final=False):
             return preset
         except GateError:
             pass
-        history[0].append((preset.gate_a, offsets[0]))
-        history[1].append((preset.gate_b, offsets[1]))
-        preset = preset.next(history)
+        history[0].append((preset.gate_a - preset.vb, offsets[0]))
+        history[1].append((preset.gate_b - preset.vb, offsets[1]))
+        preset = preset.next(history, lambda duty_a, duty_b: running_vb(corner, duty_a, duty_b))
     raise BenchError(f"gate means at trim code {trim_code} still {offsets[0] * 1e3:.3f} and "
                      f"{offsets[1] * 1e3:.3f} mV off vb after {PRESET_RUNS} runs")
 
