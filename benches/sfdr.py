@@ -49,26 +49,34 @@ def run_state(corner, code):
     return preset
 
 
-def filter_output(corner, code, state, filter_nodes, chop):
-    """Mean differential filter output in one chop state on the whole circuit, continued from the full state.
+def filter_output(corner, preset, filter_nodes, chop, shift=(0.0, 0.0)):
+    """Mean differential filter output in one chop state on the whole circuit, continued from a preset run's end.
 
-    Also gives the mean differential output over the same whole periods.
+    Also gives the mean differential output over the same whole periods, and
+    the shifts of the gate presets that it ran with, starting from shift.
+    Where the gate means miss, the preset run is repeated from moved gate
+    presets and the deck continues from its end instead: the charge of a gate
+    sits on its coupling capacitor's inner node too, so moving the gate node
+    of a continued state alone does not move its mean.
     """
-    kept = {key: value for key, value in state.items()
-            if key.startswith("v(") and "#" not in key and not DRIVEN.search(key) and not key.startswith(FILTER_NODES)}
-    kept.update(filter_nodes)
+    code = preset.code
     name = f"detector_{code}_{'swapped' if chop else 'straight'}"
     vectors = "vout " + " ".join(bench.GATES)
     start = (READ_NS - 4) * 1e-9
 
     def deck(gates):
-        moved = dict(kept, **{"v(xdut.xmux.ga)": kept["v(xdut.xmux.ga)"] + gates[0],
-                              "v(xdut.xmux.gb)": kept["v(xdut.xmux.gb)"] + gates[1]})
+        state = preset.state
+        if gates != (0.0, 0.0):
+            _, _, state = bench.preset_run(corner, preset.shifted(gates), f"{name}_preset")
+        kept = {key: value for key, value in state.items()
+                if key.startswith("v(") and "#" not in key and not DRIVEN.search(key)
+                and not key.startswith(FILTER_NODES)}
+        kept.update(filter_nodes)
         body = "\n".join([
             bench.supplies(), clock_from_phase(), bench.static_gate_lines("a", 127, corner.vdd),
             bench.static_gate_lines("b", 0, corner.vdd), bench.trim_lines(code, corner.vdd),
             f"Vchop chop 0 {'{vdd}' if chop else 0}", "Vcmpclk cmp_clk 0 0", bench.dut(),
-            bench.ic_lines(moved),
+            bench.ic_lines(kept),
             f".save v(xdut.lp_p) v(xdut.lp_n) v(out_p) v(out_n) {' '.join(bench.GATES)}",
             f".tran 5p {READ_NS}n {READ_NS - 4.1}n 10p",
             ".control", "run",
@@ -87,7 +95,8 @@ def filter_output(corner, code, state, filter_nodes, chop):
         vout = mean_over_periods(record.time, record["vout"], start, bench.PERIOD, 4)
         return (level, vout), bench.record_offsets(name, record, start, 4)
 
-    return bench.own_gates(name, deck)[0]
+    (level, vout), shift = bench.own_gates(name, deck, shift)
+    return level, vout, shift
 
 
 def sweep(corner):
@@ -115,8 +124,9 @@ def sweep(corner):
         duty[code] = run.means["drive_a"] - run.means["drive_b"]
         output[code] = output_skew_ps(run.means["vout"], levels["a_high"], levels["b_low"])
     nodes = bench.filter_state(corner, f"replay_{near}", runs[near].record, STATE_AT - bench.PERIOD)
-    straight, vout_straight = filter_output(corner, near, runs[near].state, nodes[False], chop=False)
-    swapped, vout_swapped = filter_output(corner, near, runs[near].state, nodes[True], chop=True)
+    straight, vout_straight, shift = filter_output(corner, runs[near], nodes[False], chop=False)
+    # the chop state does not move the gates, so the second deck starts from the first one's shifts
+    swapped, vout_swapped, _ = filter_output(corner, runs[near], nodes[True], chop=True, shift=shift)
     reading = (straight - swapped) / 2
     codes = sorted(duty)
     slope = np.polyfit(codes, [duty[code] for code in codes], 1)[0]

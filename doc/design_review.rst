@@ -119,7 +119,7 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - powerdown at fast and wake at every corner, each printing the StrongARM latch nodes and the retimer rails where its window starts
    * - (21) The step residue was put down to the sub-DAC output node, whose time constant is about 30 ps, against a measured tail of about 80 ps.
      - moderate
-     - RESIDUE_FIX
+     - Probing at slow found the tail in the retimer's switch gate drive: the 3u pull-up left the gate that turns a switch off still rising at switch-on, and its gate-to-drain charge fed the sub-DAC node. The unary drivers are now 10u and 12u with the masters and clock buffers scaled, which took the residue at slow from 3.5 % to 1.5 % (doc/notes/subdac_residue.rst). The rest is an overshoot from the common source and the retimer rail's droop, and the rows stay open with three recorded attempts (doc/attempts).
      - crossover bench at every corner (residue, residue_diff, overlaps); doc/notes/subdac_residue.rst
    * - (22) sfdr at slow (40.21 dBc) held only because the sweep's null at 172.4 to 172.5 rounded to code 173.
      - serious

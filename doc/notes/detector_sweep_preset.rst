@@ -29,6 +29,13 @@ With both changes, a sweep run at every corner on the retimed circuit with the e
      - 0.84
      - 0.043
 
-The reading now ends at 30 ns. The remaining error is about a tenth of a trim code, and the bench still fails if the output moves by more than 50 uV in the last 2 ns. The nulls of that run were codes 168.3, 172.4 and 176.0 at typical, slow and fast, against 168.2, 172.5 and 176.1 in the CI run on efa883d. The replay itself now runs for 150 ns, because at fast its filter still moved by 11 uV a period after 100 ns.
+The reading now ends at 30 ns. The remaining error is about a tenth of a trim code, and the bench still fails if the output moves by more than 50 uV in the last 2 ns. The nulls of that run were codes 168.3, 172.4 and 176.0 at typical, slow and fast, against 168.2, 172.5 and 176.1 in the CI run on efa883d. The replay itself ran for 150 ns, because at fast its filter still moved by 11 uV a period after 100 ns.
 
 The sweep applied the code nearest its null, which dac_cal cannot do. Each of its passes tries even codes only and ends at the largest one under the null of its chop state, and the committed result c1 + c2 + 1 is odd whenever both passes agree. With a comparator that has no offset, as at a corner without mismatch, any null from 172 to 174 gives 173. The sweep now applies the code that the two passes would commit for the nulls of its two chop states (wimpel.sweep.search_code). At slow the null sits near 172.5, where the nearest code was 172 in one run and 173 in another, and sfdr there is 39.6 dBc at 172 and 40.2 dBc at 173.
+
+Later changes
+-------------
+
+A sweep point is now the gate preset's own last run (A at 127 and B at 0, 2.75 ns, reltol 1e-3, doc/notes/gate_preset.rst), and the detector decks continue from its state at 2.75 ns. At typical, code 170, the replay still moved by 11.6 uV a period at 150 ns. Run on to 300 ns it settled near 60 ns, then wandered by about 0.15 mV between 100 and 200 ns and held within 0.1 uV a period from 250 ns, so the replay now runs for 250 ns.
+
+The two 30 ns detector decks cost more than the tone, so they were run both ways at typical (code 170, the decks of a `signoff sim` of the sfdr bench on the work tree of this change). At reltol 1e-3 the chopped reading came out 0.87 mV against 1.27 mV at 1e-4, which moves the null by about 0.66 code, and the mean output by 0.07 mV, about 0.2 ps of output skew. Both are more than a tenth of the detector offset's 0.5 ps, so the detector decks stay at 1e-4.
