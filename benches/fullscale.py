@@ -10,6 +10,10 @@ CODES = [127, 0]
 STOP = 2 * HALF * bench.PERIOD
 # the first period after the operating point runs long at slow
 SETTLED = 2 * bench.PERIOD
+# Run both ways at typical, reltol 1e-3 moved the swing by 0.007 mV and the saturation
+# margin by 0.005 mV. The crossover deck moved its residues by more than a tenth of their
+# distance from the limits that way, so it stays at the configuration's 1e-4.
+OPTIONS = ".option reltol=1e-3"
 
 
 def window(first):
@@ -23,6 +27,7 @@ def deck(gates):
                             bench.gate_lines("b", TIMES, CODES, corner.vdd), 128, preset=preset.shifted(gates).ic),
         f".save v(out_p) v(out_n) {' '.join(bench.GATES)}",
         headroom.save_lines(),
+        OPTIONS,
         f".tran 5p {STOP:.6g} 0 10p",
         ".control", "run",
         "let vout = v(out_p) - v(out_n)",
