@@ -345,11 +345,12 @@ DRIVER_STATES = {"a": (1, 1, 0), "b": (0, 0, 1), "both": (1, 1, 1)}
 def driver_states_vb(corner):
     """vb at the operating point with pd low in each state of the drivers: A high, B high, both high.
 
-    vb is a slow node (about 1 us) whose running level is set by the divider
-    and the leakage of the power-down hold gates at the driver outputs, which
-    depends on which driver is high. At fast and 85 C that leakage puts vb
-    about 0.1 V under its power-down level, so vb is preset from these
-    states, weighted by the time the drivers spend in each.
+    vb settles over a few hundred nanoseconds. In power-down the hold gates
+    tie the floating driver outputs to it and their leakage lifts it, by
+    about 0.1 V at fast, so its power-down level is no preset for a running
+    deck. With pd low it sits at the divider's level, which the driver states
+    move a little, so vb is preset from these states, weighted by the time
+    the drivers spend in each.
     """
     if corner.folder not in _vb:
         control = []
@@ -368,8 +369,11 @@ def driver_states_vb(corner):
 
 
 def running_vb(corner, duty_a, duty_b):
-    """vb's running level for these driver duties: the drivers never are both low, so each is alone high
-    for one minus the other's duty, and both are high for the rest."""
+    """vb's running level for these driver duties.
+
+    The drivers are never both low, so each is high alone for one minus the
+    other's duty, and both are high for the rest.
+    """
     states = driver_states_vb(corner)
     return (1 - duty_b) * states["a"] + (1 - duty_a) * states["b"] + (duty_a + duty_b - 1) * states["both"]
 
