@@ -47,4 +47,36 @@ Runs made on the way, all at typical with the first circuit (tone in bin 57 unle
      - image -52.6 dBc (16 points), -58.2 dBc exact
      - no image that a timing error would make at fs/16
 
-With the retimers in and the multiplexer extracted, the sfdr bench puts the two nulls 0.63, 3.1 and 0.45 ps of skew apart at typical, slow and fast (`signoff sim` of the sfdr bench on the work tree of this change). The new offset follows the step residue of the sub-DACs, which differs between A and B by up to 2 % (doc/notes/subdac_residue.rst). A residue difference adds an image in line with the trim axis that only data makes, so the output's own null moves away from the duty null that the detector finds. It stays open with the residue rows.
+With the retimers in and the multiplexer extracted, the sfdr bench put the two nulls 0.63, 3.1 and 0.45 ps of skew apart at typical, slow and fast, and that offset was put down to the A/B difference of the sub-DACs' step residues. That reading did not hold. The bench's gate presets left the two multiplexer gates 14.5 mV apart at slow, which made 2.4 ps of output skew that the driver-duty detector cannot see (doc/notes/gate_preset.rst). With each gate preset to its own running state the offset is gone.
+
+The offset is now taken from the sweep itself. The static runs with A at 127 and B at 0 that place the detector's null also give the output's skew at each code from their mean differential output, against the held output levels of A and B, and the two settled detector decks at the code nearest the null give the output's own skew there. The output's null is that code less its skew over the output's skew per code, and detector_offset_ps is the code distance between the two nulls times the output's skew per code. The second tone is gone. In the `.ci/run` on commit abbb473:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Detector null (code)
+     - 167.37
+     - 172.81
+     - 174.90
+   * - Output's own null (code)
+     - 166.70
+     - 171.66
+     - 174.07
+   * - Output skew a code (ps)
+     - 0.208
+     - 0.169
+     - 0.193
+   * - detector_offset_ps
+     - 0.14
+     - 0.19
+     - 0.16
+   * - Image at the applied code (dBc)
+     - -54.6
+     - -55.7
+     - -58.8
+
+The step residues still differ between A and B at slow (residue_diff 0.0075 in the same run), so the part of the image across the trim axis is left for the residue rows.
