@@ -56,3 +56,19 @@ def test_missing_columns_fail(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results_table.read_values(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_is_the_least_distance_in_either_order(order):
+    entries = [("typ sample 1", 0.2, "schematic"), ("typ sample 2", 0.3, "schematic")][::order]
+    assert results_table.margin({"max": 0.41}, entries) == "0.11"
+    entries = [("slow", 46.5, "schematic"), ("slow", 40.5, "schematic")][::order]
+    assert results_table.margin({"min": 40}, entries) == "0.5"
+
+
+def test_margin_of_a_range_row_and_of_a_miss():
+    row = {"min": 270, "max": 330}
+    assert results_table.margin(row, [("typ", 302, "schematic")]) == "28"
+    assert results_table.margin(row, [("fast", 315, "schematic")]) == "15"
+    assert results_table.margin({"max": 2e-3}, [("slow", 0.015, "schematic")]) == "-0.013"
+    assert results_table.margin({"max": 2e-3}, []) == ""

@@ -64,6 +64,13 @@ def cell(row, entries):
     return text, {netlist}
 
 
+def margin(row, entries):
+    """Least distance of the figures from the row's nearer limit, negative where one misses it."""
+    if not entries:
+        return ""
+    return f"{-max(badness(row, entry[1]) for entry in entries):.4g}"
+
+
 def status(row, entries):
     if not entries:
         return "not measured"
@@ -91,6 +98,17 @@ def table(pairs, run):
                 state += " (stretch)"
             lines.append(f"| {label} | {row['name']} | {limit_text(row)} | {' | '.join(cells)} | "
                          f"{', '.join(sorted(netlists))} | {state} |")
+    lines += ["", "Margin of each measured row: the least distance of its figures from the nearer limit, in the row's unit, "
+              "negative where a figure misses it.", "",
+              "| Configuration | Row | Typical | Slow | Fast |", "|---|---|---|---|---|"]
+    for config, values in pairs:
+        found = read_values(values)
+        label = Path(config).stem
+        for row in rows_of(config):
+            entries = found.get(row["name"], [])
+            if entries:
+                cells = [margin(row, [e for e in entries if e[0].split()[0] == corner]) for corner in CORNERS]
+                lines.append(f"| {label} | {row['name']} | {' | '.join(cells)} |")
     return "\n".join(lines + ["", END])
 
 

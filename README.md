@@ -20,12 +20,12 @@ wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on 
              out_p  out_n  dump_p dump_n --> dummy_load
 ```
 
-One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_dac.spice` only connects them. mux_core is also drawn, by `layout/mux_core.py`, and every whole-circuit bench simulates its extracted netlist. The calibration logic is `rtl/dac_cal.sv`, synthesised to the kit's cells by `synth/synth.py`. The design review is kept in `doc/design_review.rst`, the device tables that the sizes come from are in `doc/sizing.md` (made by `make tables`), and each design failure met so far has a short note in `doc/notes/`.
+One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_dac.spice` only connects them. mux_core is also drawn, by `layout/mux_core.py`, and every whole-circuit bench simulates its extracted netlist, with the fingers of each device merged as m copies of the drawn finger (`tools/merge_fingers.py`). The calibration logic is `rtl/dac_cal.sv`, synthesised to the kit's cells by `synth/synth.py`. The design review is kept in `doc/design_review.rst`, the device tables that the sizes come from are in `doc/sizing.md` (made by `make tables`), and each design failure met so far has a short note in `doc/notes/`.
 
 | Block | Job |
 |---|---|
 | bias_gen | Mirrors the 50 uA bench reference into vbp (a 200 uA replica leg) and one cascode bias, which reaches each sub-DAC through a line of its own behind about 5 kohm. In power-down the reference is dumped and every bias line goes to vdd. |
-| retimer | One C2MOS flip-flop and switch driver a sub-DAC cell, clocked by the sub-DAC's phase after the trim. Its supply is switched off in power-down. |
+| retimer | One C2MOS flip-flop and switch driver a sub-DAC cell (10u pull-down and 12u pull-up on a unary switch gate), clocked by the sub-DAC's phase after the trim. Its supply is switched off in power-down. |
 | subdac | 11 PMOS cells (four binary, seven unary of 16 units), 47.2 uA a unit, each cell its own instance. |
 | clock_buffer | Gates the differential clock with pd at the first gate and makes both phases in matched chains. Phase B passes a copy of delay_trim fixed at mid code. |
 | delay_trim | Delays only the falling edge of phase A by a bank of 255 half-step MOS capacitor units (0.36 to 0.46 ps of skew a full step over corners, from the clock_delay block bench). |
@@ -35,27 +35,29 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | strongarm | StrongARM comparator with a NOR set-reset latch, 2 mV of offset sigma. |
 | dac_cal (RTL) | Two chopped 7-bit SAR passes on trim[7:1], c1 + c2 + 1 on trim[7:0], a result register, abort on pd or start, a clipped flag and a gated clock. |
 
+The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast, against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
+
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit 862b3ad, run on 2026-12-20 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on one item only: its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. The row is gone from `signoff/pending`, and the CI run named under Running it checked the list again.
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
-Figures from `.ci/run` on commit 862b3ad, in a fresh clone with an empty HOME, on 2026-12-20.
+Figures from `.ci/run` on commit abbb473, in a fresh clone with an empty HOME, on 2026-12-21.
 
 | Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| wimpel_dac | sfdr | at least 40 dBc | 48.53 | 40.21 | 49.76 | schematic | met |
+| wimpel_dac | sfdr | at least 40 dBc | 48.82 | 46.46 | 49.49 | schematic | met |
 | wimpel_dac | image | at most -42 dBc |  |  |  |  | not measured |
 | wimpel_dac | inl | at most 0.5 LSB | 0.1748 (16 samples, worst sample 10) |  |  | schematic | met |
 | wimpel_dac | dnl | at most 0.5 LSB | 0.1649 (16 samples, worst sample 1) |  |  | schematic | met |
-| wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.768 | schematic | met |
-| wimpel_dac | wake | at most 1 LSB | 0.2261 | 0.2939 | 0.02417 | schematic | met |
-| wimpel_dac | power | at most 45 mW | 22.3 |  |  | schematic | met |
+| wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.744 | schematic | met |
+| wimpel_dac | wake | at most 1 LSB | 0.1784 | 0.2898 | 0.02957 | schematic | met |
+| wimpel_dac | power | at most 45 mW | 24.15 |  |  | schematic | met |
 | wimpel_dac | skew | at most 1.5 ps |  |  |  |  | not measured |
-| wimpel_dac | function_typ | at least 40 dBc | 48.15 |  |  | schematic | met |
-| wimpel_dac | fullscale | 270 to 330 mV | 302.2 | 286.2 | 315.1 | schematic | met |
-| wimpel_dac | sfdr_typ | at least 40 dBc | 48.53 |  |  | schematic | met |
+| wimpel_dac | function_typ | at least 40 dBc | 50.67 |  |  | schematic | met |
+| wimpel_dac | fullscale | 270 to 330 mV | 302.2 | 286.1 | 315.3 | schematic | met |
+| wimpel_dac | sfdr_typ | at least 40 dBc | 48.82 |  |  | schematic | met |
 | wimpel_dac | model_sfdr_typ | at least 40 dBc |  |  |  |  | not measured (stretch) |
 | wimpel_dac | logic_failures | at most 0 |  |  |  |  | not measured |
 | wimpel_dac | logic_checks | at least 100 |  |  |  |  | not measured |
@@ -64,61 +66,106 @@ Figures from `.ci/run` on commit 862b3ad, in a fresh clone with an empty HOME, o
 | wimpel_dac | flow_hold | at least 0 ns |  |  |  |  | not measured |
 | wimpel_dac | flow_derate | at least 5 % |  |  |  |  | not measured |
 | wimpel_dac | flow_route | at most 0 |  |  |  |  | not measured |
-| wimpel_dac | sfdr_stretch | at least 46 dBc | 48.53 |  |  | schematic | met (stretch) |
-| wimpel_dac | sfdr_low_stretch | at least 46 dBc | 48.15 |  |  | schematic | met (stretch) |
-| wimpel_dac | crossover_margin | at least 0.15 V | 0.3298 | 0.2556 | 0.4921 | schematic | met |
-| wimpel_dac | gate_high | at most 1.45 V | 1.087 | 1.075 | 1.209 | schematic | met |
-| wimpel_dac | off_switch_share | at most 0.1 % | 0.0003163 | 0.000301 | 0.003643 | schematic | met |
-| wimpel_dac | detector_offset | at most 0.5 ps | 0.6281 | 3.116 | 0.439 | schematic | missed |
-| wimpel_dac | wake_pause | at most 1 LSB | 0.04233 | 0.1722 | 0.02731 | schematic | met |
-| wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.08 | 1.067 | 1.204 | schematic | met |
-| wimpel_dac | wake_gate_peak | at most 1.45 V | 1.146 | 1.066 | 1.253 | schematic | met |
-| wimpel_dac | code_after_off | at least 30 ps | 72.84 | 109 | 47.42 | schematic | met |
-| wimpel_dac | residue | at most 0.002 | 0.02022 | 0.03483 | 0.008435 | schematic | missed |
-| wimpel_dac | residue_diff | at most 0.001 | 0.009778 | 0.02154 | 0.003398 | schematic | missed |
-| wimpel_dac | data_margin | at least 150 ps | 298.2 | 313.5 | 207.4 | schematic | met |
-| wimpel_dac | gain_mismatch | at most 0.41 % | 0.3089 (16 samples, worst sample 15) |  |  | schematic | met |
+| wimpel_dac | sfdr_stretch | at least 46 dBc | 48.82 |  |  | schematic | met (stretch) |
+| wimpel_dac | sfdr_low_stretch | at least 46 dBc | 50.67 |  |  | schematic | met (stretch) |
+| wimpel_dac | crossover_margin | at least 0.15 V | 0.3512 | 0.2585 | 0.4507 | schematic | met |
+| wimpel_dac | gate_high | at most 1.45 V | 1.174 | 1.147 | 1.21 | schematic | met |
+| wimpel_dac | off_switch_share | at most 0.1 % | 0.0002528 | 0.0002591 | 0.001122 | schematic | met |
+| wimpel_dac | detector_offset | at most 0.5 ps | 0.1377 | 0.1944 | 0.1604 | schematic | met |
+| wimpel_dac | wake_pause | at most 1 LSB | 0.03031 | 0.1345 | 0.04318 | schematic | met |
+| wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.101 | 1.071 | 1.153 | schematic | met |
+| wimpel_dac | wake_gate_peak | at most 1.45 V | 1.146 | 1.072 | 1.254 | schematic | met |
+| wimpel_dac | code_after_off | at least 30 ps | 69.76 | 106.7 | 48.85 | schematic | met |
+| wimpel_dac | residue | at most 0.002 | 0.006504 | 0.01525 | 0.001925 | schematic | missed |
+| wimpel_dac | residue_diff | at most 0.001 | 0.002291 | 0.007481 | 0.0004698 | schematic | missed |
+| wimpel_dac | data_margin | at least 150 ps | 298.1 | 307.6 | 208.1 | schematic | met |
+| wimpel_dac | gain_mismatch | at most 0.41 % | 0.3093 (16 samples, worst sample 15) |  |  | schematic | met |
 | mux_core | gate_high | at most 1.45 V | 1.184 | 1.149 | 1.204 | layout | met |
 | mux_core | gate_edge | at most 35 ps | 30.39 | 44.56 | 23.97 | layout | missed |
+
+Margin of each measured row: the least distance of its figures from the nearer limit, in the row's unit, negative where a figure misses it.
+
+| Configuration | Row | Typical | Slow | Fast |
+|---|---|---|---|---|
+| wimpel_dac | sfdr | 8.824 | 6.457 | 9.487 |
+| wimpel_dac | inl | 0.3252 |  |  |
+| wimpel_dac | dnl | 0.3351 |  |  |
+| wimpel_dac | powerdown_current |  |  | 0.2564 |
+| wimpel_dac | wake | 0.8216 | 0.7102 | 0.9704 |
+| wimpel_dac | power | 20.85 |  |  |
+| wimpel_dac | function_typ | 10.67 |  |  |
+| wimpel_dac | fullscale | 27.79 | 16.09 | 14.7 |
+| wimpel_dac | sfdr_typ | 8.824 |  |  |
+| wimpel_dac | sfdr_stretch | 2.824 |  |  |
+| wimpel_dac | sfdr_low_stretch | 4.669 |  |  |
+| wimpel_dac | crossover_margin | 0.2012 | 0.1085 | 0.3007 |
+| wimpel_dac | gate_high | 0.2756 | 0.3032 | 0.2403 |
+| wimpel_dac | off_switch_share | 0.09975 | 0.09974 | 0.09888 |
+| wimpel_dac | detector_offset | 0.3623 | 0.3056 | 0.3396 |
+| wimpel_dac | wake_pause | 0.9697 | 0.8655 | 0.9568 |
+| wimpel_dac | wake_pause_gate_peak | 0.349 | 0.3793 | 0.297 |
+| wimpel_dac | wake_gate_peak | 0.3043 | 0.3775 | 0.1962 |
+| wimpel_dac | code_after_off | 39.76 | 76.72 | 18.85 |
+| wimpel_dac | residue | -0.004504 | -0.01325 | 7.542e-05 |
+| wimpel_dac | residue_diff | -0.001291 | -0.006481 | 0.0005302 |
+| wimpel_dac | data_margin | 148.1 | 157.6 | 58.06 |
+| wimpel_dac | gain_mismatch | 0.1007 |  |  |
+| mux_core | gate_high | 0.2658 | 0.3006 | 0.2461 |
+| mux_core | gate_edge | 4.608 | -9.561 | 11.03 |
 
 <!-- end of results table -->
 
 The model-side rows (image, skew, model_sfdr_typ and the goal model_agreement_db), the logic rows and the flow rows have no figure because the model, the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed.
 
-The sfdr bench takes its trim code from a short detector sweep and then runs the tone at that code and at one more, which puts the output's own image null on the trim axis. The sweep applies the code that dac_cal's two chopped passes would commit for the nulls it reads, an odd code within one code of the null. The same run gives:
+The sfdr bench takes its trim code from a short detector sweep on the whole circuit, with A at 127 and B at 0 as in a calibration at power-up, and runs the tone at that code. The sweep applies the code that dac_cal's two chopped passes would commit for the nulls it reads, an odd code within one code of the null. The same static runs give the output's own skew at each code from their mean differential output, so the detector offset is the distance between the two nulls times the output's skew per code. The same run gives:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Null of the detector sweep (code) | 168.2 | 172.4 | 175.9 |
-| Trim code applied | 169 | 173 | 175 |
-| Image null of the output, from the two tones (code) | 170.7 | 186.1 | 173.9 |
-| Image at the applied code (dBc) | -54.5 | -40.2 | -59.5 |
+| Null of the detector sweep (code) | 167.37 | 172.81 | 174.90 |
+| Trim code applied | 167 | 173 | 175 |
+| Output's own null, from the static runs (code) | 166.70 | 171.66 | 174.07 |
+| Output skew a code (ps) | 0.208 | 0.169 | 0.193 |
+| Image at the applied code (dBc) | -54.6 | -55.7 | -58.8 |
 | SFDR of the tone's ideal 7-bit codes (dBc) | 50.9 | 50.9 | 50.9 |
+| Supply power during the tone (mW) | 24.2 | 19.8 | 29.2 |
 
-At typical and fast the largest spur is bin 43 rather than the image, 2.3 and 1.1 dB above the largest spur of the tone's ideal 7-bit codes. At slow the two nulls are 13.7 codes (3.1 ps) apart, and the image at the applied code leaves 0.2 dB on the sfdr row. There the sweep's null sits half way between codes 172 and 173, and code 172 would give 39.6 dBc (doc/notes/detector_sweep_preset.rst). The model bench's static run at slow, with no data moving, puts the output's null at code 170.4 and the driver-duty null at 169.5. The distance therefore comes from what the data does, which is the A/B difference of the step residues (residue_diff, doc/notes/detector_offset.rst and doc/notes/subdac_residue.rst). The gain mismatch of A and B came from a cascode generator for each sub-DAC, and one generator now feeds both lines (doc/notes/gain_mismatch.rst). The power-down bench averages the supply current from 200 to 300 ns after it starts at the power-down operating point. The current splits into 3.01 uA for the analog blocks and 1.76 uA for the synthesised logic.
+At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.38 and +0.30 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
+
+The crossover bench prints the overlap of each crossover, from the incoming gate rising through the switch threshold to the outgoing one falling through it, in ps:
+
+| Crossover, trim code | Typical | Slow | Fast |
+|---|---|---|---|
+| A to B, 0 / 128 / 255 | 58.6 / 118.7 / 179.4 | 74.6 / 128.9 / 182.4 | 48.7 / 102.2 / 152.7 |
+| B to A, 0 / 128 / 255 | 120.6 / 118.5 / 116.3 | 128.7 / 126.3 / 124.0 | 102.7 / 101.9 / 100.4 |
+
+The residue at switch-on came from the retimer's weak switch gate pull-up rather than from the sub-DAC node, and stronger drivers took it to the figures in the table (doc/notes/subdac_residue.rst). It still misses at typical and slow, with three recorded attempts in doc/attempts.
+
+The fullscale bench prints the saturation margin of the unit current sources, Vds less the PSP model's saturation voltage, worst of the 22 cells: -21.8, -12.4 and -43.8 mV at typical, slow and fast. Every unit source sits below its saturation voltage, with about a fifth of its saturated output resistance (doc/notes/source_headroom.rst). No row holds this figure, so it is listed here. The power-down bench starts from the power-down operating point with nothing preset and averages the supply current from 200 to 300 ns, 2.99 uA for the analog blocks and 1.76 uA for the synthesised logic. There the StrongARM latch has resolved (0.00 and 1.32 V) and the retimer rails sit at 0.02 V. The wake bench's deck from the power-down steady state presets nothing either.
 
 The model bench also gives the transistor figures that the model will take:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Raw skew at mid code (ps) | -8.84 | -6.90 | -9.18 |
-| Trim step, output skew a code (ps) | 0.209 | 0.163 | 0.190 |
-| Static output null and driver-duty null (code) | 170.2, 168.8 | 170.4, 169.5 | 176.4, 176.5 |
-| Comparator offset with no mismatch (mV) | 0.00 | 0.00 | 0.00 |
-| Filter settling (ns) and ripple (mV) | 61, 0.25 | 72, 0.13 | 52, 0.48 |
+| Raw skew at mid code (ps) | -8.64 | -7.60 | -9.01 |
+| Trim step, output skew a code (ps) | 0.206 | 0.167 | 0.192 |
+| Static output null and driver-duty null (code) | 169.9, 168.6 | 173.5, 171.9 | 174.9, 175.5 |
+| Comparator offset with no mismatch (mV) | -0.03 | 0.00 | 0.00 |
+| Filter settling (ns) and ripple (mV) | 62, 0.25 | 71, 0.13 | 52, 0.49 |
 | Detector gain (mV/ps) | 2.48 | 2.31 | 2.67 |
 
-The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was run at all three corners outside CI, on commit 74a2679, whose circuit differs from this one only in its cascode generators (one for each line, at the same voltage when nothing mismatches). None of the three runs finished its 1.46 us transient. Each stopped at the bench's 240-minute limit after about 196 CPU minutes. For an hour of that time the runs sat at the lowest priority behind the CI run named above and got almost no CPU. No full-search codes are recorded, so the sweep codes above stand alone. The limit is now 600 minutes.
+Its DC levels are operating points with the clock held, and its skew runs are the static runs that set each trim code's gate preset. A mismatch sample gives its DC levels and comparator offset only.
+
+The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was last run at all three corners outside CI, on commit 74a2679, whose circuit differs from this one in its cascode generators and retimer drivers, and whose gate presets were the old ones. It was not run again on this circuit. None of the three runs finished its 1.46 us transient. Each stopped at the bench's 240-minute limit after about 196 CPU minutes. For an hour of that time the runs sat at the lowest priority behind the CI run named above and got almost no CPU. No full-search codes are recorded, so the sweep codes above stand alone. The limit is now 600 minutes.
 
 ![Spectrum of the tone near fs/16 at typical](doc/spectrum_sfdr_low_typ.png)
 
-The spectrum above is the sfdr_low run at typical of the same CI run, plotted by the plot step of `make tone`.
+The spectrum above is the sfdr_low run at typical of the CI run on abbb473, plotted by the plot step of `make tone` from that run's record.
 
 ## Layout
 
 ![mux_core layout](doc/mux_core_layout.png)
 
-mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core (1113 fF of wiring in the pex of the CI run named under Results). The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
+mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core with its 299 fingers merged as m copies of the drawn finger into 43 devices, as many as the schematic has (doc/notes/merged_extraction.rst). The 1113 fF of wiring is from the pex of the CI run on 862b3ad. The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
 
 ## Crossed corners
 
@@ -135,7 +182,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, numpy, pytest, matplotlib and gdstk from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 3723 s (62 minutes) of wall time on 8 cores and 372 CPU minutes, the user and system time of `make test`, while the three `make calibration` runs shared the machine at the lowest priority. Both still miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core):
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 3723 s (62 minutes) of wall time on 8 cores and 372 CPU minutes, the user and system time of `make test`, while the three `make calibration` runs shared the machine at the lowest priority. Both still miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core):
 
 | Bench | Decks | Minutes |
 |---|---:|---:|
@@ -153,7 +200,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 Against the run on efa883d (445 CPU minutes), each whole-circuit deck now starts its operating point from a solution of the running circuit that the bench solves once, which saves about 20 s of gmin stepping a deck. The wake decks run with trtol=20, the power-down decks stop at 300 ns instead of 1.1 us, and the detector readings end at 30 ns instead of 40 ns. What is left is simulated time that the rows ask for: 200 ns after release in each wake deck, two 72 ns tones and two 30 ns readings a corner in the sfdr bench, and six or seven short decks at each of 16 mismatch samples and three corners in the model bench. The whole circuit has about 940 transistors, 300 of them the fingers of the extracted multiplexer, and costs 4 to 15 CPU seconds a simulated nanosecond (reltol 1e-3 and 1e-4), so these decks alone need more than 150 minutes.
 
-The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. Python needs numpy, pytest, matplotlib and gdstk.
+The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are listed in `requirements.txt`, which `make tone`, `make test` and `.ci/run` install where missing.
 
 ## Sign-off
 
