@@ -213,7 +213,7 @@ PRESET_RUN = 2.75e-9
 # reads a few tenths of a millivolt on both gates, which it checks itself.
 PRESET_OPTIONS = ".option reltol=1e-3"
 PRESET_TOLERANCE = 0.1e-3
-PRESET_RUNS = 4
+PRESET_RUNS = 5
 # a gate's mean moves by about these shares of a change in its preset, gate A
 # starting high and gate B low, because the switches add gate charge while on
 FOLLOWS = (1.01, 1.04)
@@ -466,12 +466,20 @@ def gate_preset(corner, trim_code, final=False):
             check_offsets(*offsets, PRESET_TOLERANCE if not final else LIMIT, SPREAD)
             return preset
         except GateError:
-            pass
+            if run == PRESET_RUNS - 1:
+                break
         history[0].append((preset.gate_a - preset.vb, offsets[0]))
         history[1].append((preset.gate_b - preset.vb, offsets[1]))
         preset = preset.next(history, lambda duty_a, duty_b: running_vb(corner, duty_a, duty_b))
-    raise BenchError(f"gate means at trim code {trim_code} still {offsets[0] * 1e3:.3f} and "
-                     f"{offsets[1] * 1e3:.3f} mV off vb after {PRESET_RUNS} runs")
+    # A search that stalls short of PRESET_TOLERANCE still leaves the deck to
+    # check its own gate means, and run again from moved presets where they miss.
+    try:
+        check_offsets(*offsets)
+    except GateError as error:
+        raise BenchError(f"gate preset at trim code {trim_code}: {error} after {PRESET_RUNS} runs") from None
+    print(f"gate preset at trim code {trim_code}: not within {PRESET_TOLERANCE * 1e3:g} mV after {PRESET_RUNS} runs, "
+          "left to the deck's own check", file=sys.stderr)
+    return preset
 
 
 # Retimer storage nodes, each with whether it follows the data bit or its
