@@ -182,23 +182,23 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run named above took 3723 s (62 minutes) of wall time on 8 cores and 372 CPU minutes, the user and system time of `make test`, while the three `make calibration` runs shared the machine at the lowest priority. Both still miss the aim of 30 minutes on 8 cores and about 150 CPU minutes in all, which a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core):
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on abbb473 took 3718 s (62 minutes) of wall time on 8 cores and 335 CPU minutes, the user and system time of `make test`, against 372 on 862b3ad. That is still well over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core), and 15.6 minutes more for the planted retimer fault, which runs the crossover bench again at every corner:
 
 | Bench | Decks | Minutes |
 |---|---:|---:|
-| sfdr | 30 | 113.5 |
-| model | 117 | 96.5 |
-| wake_pause | 9 | 44.4 |
-| wake | 12 | 43.5 |
-| crossover | 21 | 19.5 |
-| fullscale | 9 | 12.9 |
-| powerdown | 2 | 9.6 |
-| sfdr_low | 3 | 8.9 |
-| gates | 3 | 3.7 |
-| linearity | 16 | 2.3 |
-| all | 222 | 354.8 |
+| sfdr | 49 | 82.9 |
+| model | 94 | 57.7 |
+| wake | 21 | 46.3 |
+| wake_pause | 21 | 42.7 |
+| crossover | 43 | 26.8 |
+| fullscale | 18 | 11.7 |
+| powerdown | 2 | 9.4 |
+| sfdr_low | 6 | 8.4 |
+| linearity | 16 | 2.8 |
+| gates | 3 | 0.7 |
+| all | 273 | 289.4 |
 
-Against the run on efa883d (445 CPU minutes), each whole-circuit deck now starts its operating point from a solution of the running circuit that the bench solves once, which saves about 20 s of gmin stepping a deck. The wake decks run with trtol=20, the power-down decks stop at 300 ns instead of 1.1 us, and the detector readings end at 30 ns instead of 40 ns. What is left is simulated time that the rows ask for: 200 ns after release in each wake deck, two 72 ns tones and two 30 ns readings a corner in the sfdr bench, and six or seven short decks at each of 16 mismatch samples and three corners in the model bench. The whole circuit has about 940 transistors, 300 of them the fingers of the extracted multiplexer, and costs 4 to 15 CPU seconds a simulated nanosecond (reltol 1e-3 and 1e-4), so these decks alone need more than 150 minutes.
+Three changes took time off: the extracted multiplexer is simulated as 43 devices instead of 299 fingers (20 to 32 % off a whole-circuit deck), the sfdr bench runs one tone a corner instead of two, and the model bench takes its DC levels from operating points and runs its skew decks at the corners only. The gate presets put most of it back. Each bench finds its gates' running state with short runs of 2.75 ns (two to four for the first trim code of a corner, one or two for the next), and a deck whose own gate means miss runs once more. The sfdr bench's two 30 ns detector decks stay at reltol 1e-4, because at 1e-3 they moved the null by 0.66 code at typical (doc/notes/detector_sweep_preset.rst), and with the second runs of those that missed their gate means they took 10 to 14 minutes a corner. The wake decks need 200 ns after release at every corner.
 
 The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are listed in `requirements.txt`, which `make tone`, `make test` and `.ci/run` install where missing.
 
