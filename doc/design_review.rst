@@ -135,8 +135,8 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - stated in the README as an operating condition; the datasheet is not written yet
    * - (25) The CPU budget could not be met at its own rates: the wake decks alone were about 88 CPU minutes and the sfdr tones about 49.
      - serious
-     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points.
-     - the CPU line that .ci/run prints, recorded in the README
+     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back, and CI still takes 335 CPU minutes against 180; the budget is not met.
+     - the CPU line that .ci/run prints, recorded in the README with the minutes of each bench
    * - (26) A model trim that is a straight line through two codes cannot see a wrong bit weight.
      - serious
      - The model takes the eight bit weights of delay_trim from a block bench at its corner.
