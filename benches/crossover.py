@@ -11,7 +11,8 @@ SWITCH_LENGTH = 0.13e-6
 # constant-current threshold of the switch: 100 nA times W/L
 THRESHOLD_CURRENT = 100e-9 * SWITCH_WIDTH / SWITCH_LENGTH
 # Full-scale falls: A in cycle 2 while B holds 127, then B in cycle 4 while A holds 0. Each
-# sub-DAC's level moves by 0.2 % with the other's code, so the other holds still around a step.
+# sub-DAC's level moves with the other's code (0.37 % of the step at slow, code 128), so the other holds
+# still around a step.
 CODES_A = [127, 127, 0, 0, 0, 0]
 CODES_B = [127, 127, 127, 127, 0, 0]
 CYCLES = len(CODES_A)
