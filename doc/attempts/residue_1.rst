@@ -8,7 +8,7 @@ follow the driver width through their own formula, and the masters
 (8.25u/4.125u) grew with them. XR1 went from 12u to 4.4u to keep the clock
 delay.
 
-The crossover bench was run on the worktree wt-residue at d9eece3 at
+The crossover bench was run on commit d9eece3 at
 typical, slow and fast, the fullscale bench at slow and the powerdown bench
 at fast.
 

@@ -7,7 +7,7 @@ of 27 ohm. With the stronger drivers the retimer rail fell about 70 mV when a
 full-scale code changed and took about 270 ps to recover, which kept the off
 gates rising and delayed the code change.
 
-The crossover bench was run on the worktree wt-residue at 455a5b3 at slow
+The crossover bench was run on commit 455a5b3 at slow
 and fast, and the powerdown bench at fast.
 
 .. list-table::

@@ -7,7 +7,7 @@ decoupling on the retimer rail went from 800u/1u (about 10 pF) to 2400u/1u
 70 mV droop of the rail when a full-scale code changes, which the off gates
 follow back up after their edge.
 
-The crossover bench was run on the worktree wt-residue at eca611a at slow
+The crossover bench was run on commit eca611a at slow
 and fast.
 
 .. list-table::
