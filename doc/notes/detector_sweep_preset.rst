@@ -38,4 +38,4 @@ Later changes
 
 A sweep point is now the gate preset's own last run (A at 127 and B at 0, 2.75 ns, reltol 1e-3, doc/notes/gate_preset.rst), and the detector decks continue from its state at 2.75 ns. At typical, code 170, the replay still moved by 11.6 uV a period at 150 ns. Run on to 300 ns it settled near 60 ns, then wandered by about 0.15 mV between 100 and 200 ns and held within 0.1 uV a period from 250 ns, so the replay now runs for 250 ns.
 
-The two 30 ns detector decks cost more than the tone, so they were run both ways at typical (code 170, the decks of a `signoff sim` of the sfdr bench on the work tree of this change). At reltol 1e-3 the chopped reading came out 0.87 mV against 1.27 mV at 1e-4, which moves the null by about 0.66 code, and the mean output by 0.07 mV, about 0.2 ps of output skew. Both are more than a tenth of the detector offset's 0.5 ps, so the detector decks stay at 1e-4.
+The two 30 ns detector decks cost more than the tone, so they were run both ways at typical (code 170, the decks of a `signoff sim` of the sfdr bench on the work tree that became commit f3c7030). At reltol 1e-3 the chopped reading came out 0.87 mV against 1.27 mV at 1e-4, which moves the null by about 0.66 code, and the mean output by 0.07 mV, about 0.2 ps of output skew. Both are more than a tenth of the detector offset's 0.5 ps, so the detector decks stay at 1e-4.

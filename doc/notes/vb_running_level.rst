@@ -7,4 +7,4 @@ vb is now preset at its running level. dacbench.driver_states_vb solves the oper
 
 The wake row already covers the real transition: the wake bench starts from the power-down operating point with nothing preset, so vb and both gates fall from their power-down level after pd is released, and the output was within 0.03 LSB of its running level 200 ns later at fast.
 
-The runs named here were made on the work tree of this change at fast (the sfdr bench, and a 30 ns deck of static opposite codes from the new preset).
+The detector deck is from the sfdr bench at fast on the work tree that became commit 59eb59e, and the 30 ns deck of static opposite codes from the new preset was run on the one that became dc76663.
