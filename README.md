@@ -39,7 +39,7 @@ The clock must run whenever pd is low. If it stops for a microsecond or more wit
 
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on one item only: its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. The row is gone from `signoff/pending`, and the CI run named under Running it checked the list again.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on two items. Its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. In the run of the planted retimer fault a gate preset at slow, code 255, stalled 0.195 mV short of its 0.1 mV target after four runs and the crossover bench stopped, so the fault, which the typical and fast runs caught (code_after_off -129 and -108 ps), was not counted. The row is gone from `signoff/pending`, and a stalled preset search is now left to the deck's own check of its gate means. The `.ci/run` on commit e5cdce8 (2026-12-21, fresh clone, empty HOME, 8 cores) then ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for every one of the 96 figures of the table.
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
@@ -182,7 +182,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on abbb473 took 3718 s (62 minutes) of wall time on 8 cores and 335 CPU minutes, the user and system time of `make test`, against 372 on 862b3ad. That is still well over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core), and 15.6 minutes more for the planted retimer fault, which runs the crossover bench again at every corner:
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on abbb473 took 3718 s (62 minutes) of wall time on 8 cores and 335 CPU minutes, the user and system time of `make test`, against 372 on 862b3ad. The run on e5cdce8 took 3722 s and 335 CPU minutes. That is still well over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core), and 15.6 minutes more for the planted retimer fault, which runs the crossover bench again at every corner:
 
 | Bench | Decks | Minutes |
 |---|---:|---:|
