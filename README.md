@@ -39,7 +39,7 @@ The clock must run whenever pd is low. If it stops for a microsecond or more wit
 
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on two items. Its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. In the run of the planted retimer fault a gate preset at slow, code 255, stalled 0.195 mV short of its 0.1 mV target after four runs and the crossover bench stopped, so the fault, which the typical and fast runs caught (code_after_off -129 and -108 ps), was not counted. The row is gone from `signoff/pending`, and a stalled preset search is now left to the deck's own check of its gate means. The `.ci/run` on commit e5cdce8 (2026-12-21, fresh clone, empty HOME, 8 cores) then ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for every one of the 96 figures of the table.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on two items. Its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. In the run of the planted retimer fault a gate preset at slow, code 255, stalled 0.195 mV short of its 0.1 mV target after four runs and the crossover bench stopped, so the fault, which the typical and fast runs caught (code_after_off -129 and -108 ps), was not counted. The row is gone from `signoff/pending`, and a stalled preset search is now left to the deck's own check of its gate means. The `.ci/run` on commit e5cdce8 (2026-12-21, fresh clone, empty HOME, 8 cores) then ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for every one of the 96 figures in its values file.
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
