@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
@@ -252,10 +253,13 @@ class Preset:
                       self.vdd)
 
     def next(self, history, vb):
-        """The preset for the next run, from each gate's (preset above vb, offset) pairs and this run's driver means.
+        """The preset for the next run, after this run's gate offsets join each gate's history.
 
-        vb is a function of the two driver duties, and the gates ride on it.
+        history holds each gate's (preset above vb, offset) pairs, and vb is a
+        function of the two driver duties, this run's means, on which the gates ride.
         """
+        for runs, level, offset in zip(history, (self.gate_a, self.gate_b), self.offsets):
+            runs.append((level - self.vb, offset))
         duty_a, duty_b = self.means["drive_a"] / self.vdd, self.means["drive_b"] / self.vdd
         level = vb(duty_a, duty_b)
         gate_a, gate_b = (level + next_preset(runs, follows) for runs, follows in zip(history, FOLLOWS))
@@ -445,13 +449,12 @@ def gate_preset(corner, trim_code, final=False):
     """
     known = _presets.setdefault(corner.folder, {})
     history = ([], [])
+    vb = partial(running_vb, corner)
     if trim_code in known:
         preset = known[trim_code]
         if final or max(map(abs, preset.offsets)) <= PRESET_TOLERANCE:
             return preset
-        history[0].append((preset.gate_a - preset.vb, preset.offsets[0]))
-        history[1].append((preset.gate_b - preset.vb, preset.offsets[1]))
-        preset = preset.next(history, lambda duty_a, duty_b: running_vb(corner, duty_a, duty_b))
+        preset = preset.next(history, vb)
     elif known:
         preset = neighbour_guess(corner, known, trim_code)
     else:
@@ -468,9 +471,7 @@ def gate_preset(corner, trim_code, final=False):
         except GateError:
             if run == PRESET_RUNS - 1:
                 break
-        history[0].append((preset.gate_a - preset.vb, offsets[0]))
-        history[1].append((preset.gate_b - preset.vb, offsets[1]))
-        preset = preset.next(history, lambda duty_a, duty_b: running_vb(corner, duty_a, duty_b))
+        preset = preset.next(history, vb)
     # A search that stalls short of PRESET_TOLERANCE still leaves the deck to
     # check its own gate means, and run again from moved presets where they miss.
     try:
