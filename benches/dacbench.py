@@ -214,6 +214,8 @@ PRESET_RUN = 2.75e-9
 # reads a few tenths of a millivolt on both gates, which it checks itself.
 PRESET_OPTIONS = ".option reltol=1e-3"
 PRESET_TOLERANCE = 0.1e-3
+# a run this close to vb moves the next preset to within a few hundredths of a millivolt
+LINEAR = 2e-3
 PRESET_RUNS = 5
 # a gate's mean moves by about these shares of a change in its preset, gate A
 # starting high and gate B low, because the switches add gate charge while on
@@ -340,10 +342,25 @@ def filter_state(corner, name, record, start, stop=REPLAY, chops=(False, True)):
 
 _vb = {}
 _presets = {}
+_predicted = {}
 
 
 # (phase A on, drv_a high, drv_b high) of the three states that the drivers run through
 DRIVER_STATES = {"a": (1, 1, 0), "b": (0, 0, 1), "both": (1, 1, 1)}
+
+
+def held_clock_deck(corner):
+    """The whole circuit with the clock held, phase A on where the parameter on_a is 1.
+
+    A holds 127 and B 0, as in a running deck, each driver output is preset
+    high or low by the parameters high_a and high_b, and the gates and vb
+    are left to their operating point.
+    """
+    return "\n".join([".param on_a=1 high_a=1 high_b=0", supplies(),
+                      "Vclkp clk_p 0 {vdd*on_a}", "Vclkn clk_n 0 {vdd*(1-on_a)}",
+                      static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
+                      trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
+                      ".ic v(xdut.drv_a)={vdd*high_a} v(xdut.drv_b)={vdd*high_b}"])
 
 
 def driver_states_vb(corner):
@@ -361,12 +378,9 @@ def driver_states_vb(corner):
         for state, (phase_a, high_a, high_b) in DRIVER_STATES.items():
             control += [f"alterparam on_a={phase_a}", f"alterparam high_a={high_a}", f"alterparam high_b={high_b}",
                         "reset", "tran 1p 2p", f"meas tran vb_{state} find v(xdut.xmux.vb) at=1p"]
-        body = "\n".join([".param on_a=1 high_a=1 high_b=0", supplies(),
-                          "Vclkp clk_p 0 {vdd*on_a}", "Vclkn clk_n 0 {vdd*(1-on_a)}",
-                          static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
-                          trim_lines(128, corner.vdd), "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", dut(),
-                          ".ic v(xdut.drv_a)={vdd*high_a} v(xdut.drv_b)={vdd*high_b}",
-                          ".save v(xdut.xmux.vb)", ".control", *control, ".endc"])
+        body = held_clock_deck(corner)
+        body = "\n".join([body, nodeset(corner, body, held_solution(corner)), ".save v(xdut.xmux.vb)",
+                           ".control", *control, ".endc"])
         found = values(ngspice(corner, "preset_vb", body))
         _vb[corner.folder] = dict(zip(DRIVER_STATES, need(found, *(f"vb_{state}" for state in DRIVER_STATES))))
     return _vb[corner.folder]
@@ -382,9 +396,13 @@ def running_vb(corner, duty_a, duty_b):
     return (1 - duty_b) * states["a"] + (1 - duty_a) * states["b"] + (duty_a + duty_b - 1) * states["both"]
 
 
-def first_guess(corner, trim_code):
-    """At t = 0 phase A is high: gate A sits above its mean by the coupled swing times the time drv_a is low."""
-    vb = running_vb(corner, DRIVER_DUTY, DRIVER_DUTY)
+def first_guess(corner, trim_code, vb=None):
+    """At t = 0 phase A is high: gate A sits above its mean by the coupled swing times the time drv_a is low.
+
+    vb is its running level unless given.
+    """
+    if vb is None:
+        vb = running_vb(corner, DRIVER_DUTY, DRIVER_DUTY)
     coupled = COUPLING * corner.vdd
     return Preset(trim_code, vb + coupled * (1 - DRIVER_DUTY), vb - coupled * DRIVER_DUTY, vb,
                   DRIVER_DUTY, DRIVER_DUTY, corner.vdd)
@@ -441,20 +459,28 @@ def gate_preset(corner, trim_code, final=False):
     than a bench runs, so both start preset. Each gate must start where its
     mean over a period equals vb, which depends on the corner, the trim code
     and the coupled gate charge, so short runs with static opposite codes
-    find it: each one moves the presets by what the last missed, until both
-    gate means are within PRESET_TOLERANCE of vb, for a longer deck to
-    start from. A caller that takes its figures from the last preset run
-    itself (final) needs only the deck check's limits on that run. The
-    ladder takes the driver means of the run before.
+    find it: each one moves the presets by what the last missed. Once a run
+    is within LINEAR of vb, the next preset lands within a few hundredths of
+    a millivolt (as the runs that checked it showed), so it is handed to the
+    longer deck without a run of its own, and the deck checks its own gate
+    means. A caller that takes its figures from the last preset run itself
+    (final) gets a run that is within the deck check's limits. The ladder
+    takes the driver means of the run before.
     """
     known = _presets.setdefault(corner.folder, {})
+    predicted = _predicted.setdefault(corner.folder, {})
     history = ([], [])
     vb = partial(running_vb, corner)
     if trim_code in known:
         preset = known[trim_code]
-        if final or max(map(abs, preset.offsets)) <= PRESET_TOLERANCE:
+        try:
+            check_offsets(*preset.offsets, PRESET_TOLERANCE if not final else LIMIT, SPREAD)
             return preset
-        preset = preset.next(history, vb)
+        except GateError:
+            pass
+        if trim_code in predicted and not final:
+            return predicted[trim_code]
+        preset = predicted.get(trim_code) or preset.next(history, vb)
     elif known:
         preset = neighbour_guess(corner, known, trim_code)
     else:
@@ -472,6 +498,10 @@ def gate_preset(corner, trim_code, final=False):
             if run == PRESET_RUNS - 1:
                 break
         preset = preset.next(history, vb)
+        if not final and max(map(abs, offsets)) <= LINEAR:
+            print(f"preset at trim code {trim_code}: moved by the last run's miss, checked by the deck", file=sys.stderr)
+            predicted[trim_code] = preset
+            return preset
     # A search that stalls short of PRESET_TOLERANCE still leaves the deck to
     # check its own gate means, and run again from moved presets where they miss.
     try:
@@ -623,37 +653,67 @@ def whole_circuit(corner, lines_a, lines_b, trim_code, pd="0", preset=None, chop
 # operating point from a running solution
 
 _solutions = {}
+_held = {}
+
+
+def solution(corner, name, body):
+    """Every node voltage at the end of a one-picosecond run of body, by name."""
+    ngspice(corner, name, "\n".join([body, ".tran 1p 1p", ".control", "run",
+                                      "set filetype=ascii", f"write {name}.raw", ".endc"]))
+    state = read_raw_last(corner.folder / f"{name}.raw")
+    return {name: value for name, value in state.items()
+            if name.startswith("v(") and "#" not in name and not name.endswith("_src)")}
+
+
+def held_solution(corner):
+    """Every node with the clock held, A on at 127 and B at 0, drv_a high and drv_b low, solved once a bench.
+
+    From nothing, the whole circuit's operating point takes 300 to 600
+    iterations of gmin stepping (10 to 25 s); from this solution the three
+    driver states of preset_vb take a few dozen each.
+    """
+    if corner.folder not in _held:
+        _held[corner.folder] = solution(corner, "held_op", held_clock_deck(corner))
+    return _held[corner.folder]
+
+
+def held_vb(corner):
+    """vb in the operating point with the clock held, phase A on: near enough its running level to start Newton from."""
+    return held_solution(corner)["v(xdut.xmux.vb)"]
 
 
 def running_solution(corner):
-    """Every node inside the circuit at the start of a running deck, A at 127 and B at 0, solved once a bench.
+    """Every node where a running deck starts, A on at 127 and B at 0, from a first guess at code 128, solved once a bench.
 
-    From nothing, the whole circuit's operating point takes about 600
-    iterations of gmin stepping (some 20 s). Started from this solution, a
-    deck of the same bench finds its own in a few dozen.
+    With the clock held the multiplexer gates sit at vb, the sub-DAC nodes
+    near the supply and the filter empty, too far from a running deck for
+    Newton, so the start of a running deck is solved once from there, and a
+    deck of the same bench finds its own from this in a few iterations. The
+    pins are kept too: at slow, Newton from a nodeset of the inner nodes
+    alone failed on iref (a current into a diode) in every deck and fell
+    back to gmin stepping.
     """
     if corner.folder not in _solutions:
-        body = "\n".join([
-            whole_circuit(corner, static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd), 128,
-                          preset=first_guess(corner, 128).ic, start=False),
-            ".tran 1p 1p", ".control", "run", "set filetype=ascii", "write running_op.raw", ".endc",
-        ])
-        ngspice(corner, "running_op", body)
-        state = read_raw_last(corner.folder / "running_op.raw")
-        _solutions[corner.folder] = {name: value for name, value in state.items()
-                                     if name.startswith("v(xdut.") and "#" not in name}
+        body = whole_circuit(corner, static_gate_lines("a", 127, corner.vdd), static_gate_lines("b", 0, corner.vdd),
+                             128, preset=first_guess(corner, 128, held_vb(corner)).ic, start=False)
+        body = "\n".join([body, nodeset(corner, body, held_solution(corner))])
+        _solutions[corner.folder] = solution(corner, "running_op", body)
     return _solutions[corner.folder]
 
 
-def nodeset(corner, body):
-    """.nodeset lines from the running solution for every node that body does not preset with .ic.
+def nodeset(corner, body, start=None):
+    """.nodeset lines from a solution (by default the running one) for every node that body neither presets nor drives.
 
     A nodeset only moves where Newton starts, so the deck's own operating
     point is unchanged. An .ic line added to the deck after this still holds
-    its node, over the nodeset.
+    its node, over the nodeset. A node tied to a voltage source gets none.
     """
-    preset = set(re.findall(r"(v\([^)]*\))=", " ".join(line for line in body.splitlines() if line.startswith(".ic"))))
-    names = [f"{name}={value:.6g}" for name, value in running_solution(corner).items() if name not in preset]
+    lines = body.splitlines()
+    preset = set(re.findall(r"(v\([^)]*\))=", " ".join(line for line in lines if line.startswith(".ic"))))
+    driven = {f"v({node.lower()})" for line in lines if line[:1] in "Vv" and len(line.split()) > 3
+              for node in line.split()[1:3] if node != "0"}
+    start = running_solution(corner) if start is None else start
+    names = [f"{name}={value:.6g}" for name, value in start.items() if name not in preset and name not in driven]
     return "\n".join(".nodeset " + " ".join(names[index:index + 8]) for index in range(0, len(names), 8))
 
 

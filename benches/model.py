@@ -190,8 +190,10 @@ def main():
     corner = bench.Corner()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     # A held state needs only one switch on and the other off: the gate levels
-    # of code 64's own preset against the first guess moved both held levels by 9 uV at typical.
-    levels = bench.held_levels(corner, bench.first_guess(corner, MID_CODE), HELD, name="model_dc")
+    # of code 64's own preset against the first guess moved both held levels by
+    # 9 uV at typical, so vb is taken from the held clock's own operating point.
+    levels = bench.held_levels(corner, bench.first_guess(corner, MID_CODE, bench.held_vb(corner)), HELD,
+                               name="model_dc")
     swing_a, swing_b = swings(levels["a_high"], levels["a_low"], levels["b_high"], levels["b_low"])
     error = gain_mismatch(swing_b, swing_a) * 100
     figures = {"gain_mismatch_pct": abs(error), "gain_error_pct": error}

@@ -103,16 +103,24 @@ def sweep(corner):
     """Null of the chopped filter output over the trim code, and the output's own null from the same runs.
 
     The driver means at FIRST_CODES place the null and give the slope. At the
-    code nearest that null the filter's differential output is read in both
-    chop states on the whole circuit, and the null is moved from that code by
-    the reading over the slope. The filter's gain over the driver means
-    (about 1.04) changes the result by a few hundredths of a code there.
-    The applied code is the one that dac_cal's two passes commit for the
-    nulls of the two chop states, an odd code within a code of the null.
+    code nearest that null the filter's differential output is read on the
+    whole circuit, and the null is moved from that code by the reading over
+    the slope. The filter's gain over the driver means (about 1.04) changes
+    the result by a few hundredths of a code there. The applied code is the
+    one that dac_cal's two passes commit for the nulls of the two chop
+    states, an odd code within a code of the null.
+
+    Chopping cancels the offset of the filter and comparator, which mismatch
+    sets; at a corner there is none, and in the run on e5cdce8 the swapped
+    state read the mirror of the straight one at all three corners (half
+    their sum 0.003, 0.0002 and 0.003 mV, at most 0.005 code). So the sweep
+    reads the straight state only and gives the swapped pass the same null;
+    the offset that chopping removes is the model bench's, from its mismatch
+    samples.
 
     The same static runs give the output's skew at each code from their mean
     differential output, against the held levels of A at 127 and B at 0, and
-    the readings at the near code give the output's own, as for the filter.
+    the reading deck at the near code gives the output's own, as for the filter.
     """
     duty, output = {}, {}
     runs = {code: run_state(corner, code) for code in FIRST_CODES}
@@ -123,23 +131,20 @@ def sweep(corner):
     for code, run in runs.items():
         duty[code] = run.means["drive_a"] - run.means["drive_b"]
         output[code] = output_skew_ps(run.means["vout"], levels["a_high"], levels["b_low"])
-    nodes = bench.filter_state(corner, f"replay_{near}", runs[near].record, STATE_AT - bench.PERIOD)
-    straight, vout_straight, shift = filter_output(corner, runs[near], nodes[False], chop=False)
-    # the chop state does not move the gates, so the second deck starts from the first one's shifts
-    swapped, vout_swapped, _ = filter_output(corner, runs[near], nodes[True], chop=True, shift=shift)
-    reading = (straight - swapped) / 2
+    nodes = bench.filter_state(corner, f"replay_{near}", runs[near].record, STATE_AT - bench.PERIOD, chops=(False,))
+    reading, vout_near, _ = filter_output(corner, runs[near], nodes[False], chop=False)
     codes = sorted(duty)
     slope = np.polyfit(codes, [duty[code] for code in codes], 1)[0]
     if slope <= 0:
         raise bench.BenchError(f"the driver duty falls with the trim code ({slope:.3g} V a code)")
     null = near - reading / slope
-    code, clipped = search_code(near - straight / slope, near + swapped / slope)
-    # the short static runs give the output's skew per code, and the two
-    # settled readings at the near code place its null, as for the detector
+    code, clipped = search_code(null, null)
+    # the short static runs give the output's skew per code, and the settled
+    # reading deck at the near code places its null, as for the detector
     output_step = np.polyfit(codes, [output[code] for code in codes], 1)[0]
     if output_step <= 0:
         raise bench.BenchError(f"the output skew falls with the trim code ({output_step:.3g} ps a code)")
-    output_near = output_skew_ps((vout_straight + vout_swapped) / 2, levels["a_high"], levels["b_low"])
+    output_near = output_skew_ps(vout_near, levels["a_high"], levels["b_low"])
     return code, {
         "sweep_null_code": null,
         "clipped": int(clipped),

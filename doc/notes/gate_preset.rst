@@ -10,3 +10,5 @@ The circuit's own state has each gate's mean on vb, because in steady state no m
 A deck's own data and tolerances move its gate means by up to a few millivolts from those of its static preset run. At slow, code 0, the crossover deck read +0.68 and -1.26 mV from a preset that its preset run held within 0.2 mV, and at fast a 30 ns deck at reltol 1e-4 read +1.7 mV on both gates. A deck that misses therefore runs once more with each gate's preset moved by its miss (dacbench.own_gates), which brought that crossover deck to -0.04 and -0.12 mV, and the bench fails if the second run misses too. The crossover decks start from the shifts of the deck before, since the data move the gates alike at every trim code. A detector deck of the sfdr bench continues from the state at the end of a preset run, where a gate's charge also sits on its coupling capacitor's inner node, so a miss there repeats the preset run with moved gates and continues from its end.
 
 The preset runs take reltol 1e-3 whatever their deck runs with. Found both ways at typical, codes 64 and 192, the presets at 1e-4 sat 0.41 to 0.47 mV (gate A) and 0.15 to 0.53 mV (gate B) under those at 1e-3, and the driver and output means of the two runs moved by up to 0.6 mV. A deck at 1e-4 that starts from the 1e-3 preset therefore reads a few tenths of a millivolt on both gates. The gate means also follow the data by a few tenths of a millivolt. The fullscale deck at typical (A and B both at 127, then both at 0, reltol 1e-4) read +0.31 and +0.34 mV against +0.08 and +0.10 mV in its preset run, with 0.03 mV between the gates (`signoff sim` of the fullscale bench on the work tree that became commit 0b81c81).
+
+In the CI run on e5cdce8 each trim code took two or three preset runs, the last of them only to show that the move from the run before had landed: a run within a few tenths of a millivolt of vb moved the next preset to within 0.03 mV of it (at typical: -0.441 and +0.239 mV, then +0.003 and +0.014 mV at code 192; +0.374 and -0.129, then -0.003 and -0.007 mV at code 169). A run within 2 mV of vb now hands the moved preset to the deck without that last run, and the deck checks its own gate means as before. A caller that takes its figures from the preset run itself (the sfdr sweep points and the model bench's skew runs) still gets a run within the deck check's limits.
