@@ -16,14 +16,8 @@ STEADY_RELEASE = 1e-9
 MID_CODE = 128
 # Levels to a tenth of an LSB need no tighter tolerances, and a wake deck is
 # 200 ns long. trtol=20 takes 40 % of the iterations off and moved the
-# running level by 0.05 LSB at typical. reltol 3e-3 with steps of at most
-# 35 ps instead of 1e-3 and 20 ps, run both ways at typical on the decks of
-# the run on e5cdce8, moved the steady deck's error from 0.178 to 0.174 LSB
-# and its gate peak by 4 mV, and the pause deck's error from 0.030 to 0.020
-# LSB and its gate peak by 1 mV, and took about 40 % off each. Both output levels
-# moved by up to 0.4 mV, in the running part and the woken one alike.
-OPTIONS = ".option reltol=3e-3 trtol=20"
-MAX_STEP = 35e-12
+# running level by 0.05 LSB at typical.
+OPTIONS = ".option reltol=1e-3 trtol=20"
 
 
 def run(corner, name, pd, stop, running=None, gates=None, probe_at=None):
@@ -51,7 +45,7 @@ def run(corner, name, pd, stop, running=None, gates=None, probe_at=None):
             f".save v(out_p) v(out_n) {' '.join(bench.GATES)}",
             *([steady_state.save_line()] if steady else []),
             OPTIONS,
-            f".tran 5p {stop:.6g} 0 {MAX_STEP:.6g}",
+            f".tran 5p {stop:.6g} 0 20p",
             ".control", "run",
             *(steady_state.measure_lines(probe_at) if steady else []),
             "let vout = v(out_p) - v(out_n)",

@@ -39,3 +39,7 @@ Later changes
 A sweep point is now the gate preset's own last run (A at 127 and B at 0, 2.75 ns, reltol 1e-3, doc/notes/gate_preset.rst), and the detector decks continue from its state at 2.75 ns. At typical, code 170, the replay still moved by 11.6 uV a period at 150 ns. Run on to 300 ns it settled near 60 ns, then wandered by about 0.15 mV between 100 and 200 ns and held within 0.1 uV a period from 250 ns, so the replay now runs for 250 ns.
 
 The two 30 ns detector decks cost more than the tone, so they were run both ways at typical (code 170, the decks of a `signoff sim` of the sfdr bench on the work tree that became commit f3c7030). At reltol 1e-3 the chopped reading came out 0.87 mV against 1.27 mV at 1e-4, which moves the null by about 0.66 code, and the mean output by 0.07 mV, about 0.2 ps of output skew. Both are more than a tenth of the detector offset's 0.5 ps, so the detector decks stay at 1e-4.
+
+The two detector decks of a corner, 30 ns each at reltol 1e-4, took 37 of the 310 ngspice minutes of the CI run on e5cdce8, and a second run of the straight deck at slow and at fast (its gate means missed) took 13 more. Chopping cancels the offset of the filter and the comparator, which comes from mismatch, and a corner has none: in that run the swapped deck read the mirror of the straight one at every corner (straight and swapped +0.9733 and -0.9675 mV at typical, -0.4057 and +0.4054 mV at slow, +0.6227 and -0.6165 mV at fast), half their sum at most 0.003 mV or 0.005 code. The sweep now reads the straight state only and gives both of dac_cal's passes its null, and the reading's filter replay runs the straight instance only. The offset that chopping removes is measured in the model bench's mismatch samples.
+
+Two ways to read the filter more cheaply were tried and dropped. The replay of the filter alone does not stand in for the whole circuit: from the same records its reading missed the whole circuit's by +1.19, +0.03 and -0.24 code at slow, typical and fast with the trapezoid drivers, and by +0.95, -0.30 and -0.62 code with the recorded driver waveforms themselves, 401 points a period. Nor does the reading settle early enough to be extrapolated: from the replay's state it moved by up to 0.6 mV within the first 6 ns and then decayed with a time constant near 10 ns, still 0.01 mV a nanosecond at 30 ns, and an Aitken extrapolation from three period means up to 20 ns missed the 30 ns value by 0.07 to 0.22 mV (the straight decks of that CI run, run again from t = 0 in scratch copies).

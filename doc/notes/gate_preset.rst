@@ -12,3 +12,5 @@ A deck's own data and tolerances move its gate means by up to a few millivolts f
 The preset runs take reltol 1e-3 whatever their deck runs with. Found both ways at typical, codes 64 and 192, the presets at 1e-4 sat 0.41 to 0.47 mV (gate A) and 0.15 to 0.53 mV (gate B) under those at 1e-3, and the driver and output means of the two runs moved by up to 0.6 mV. A deck at 1e-4 that starts from the 1e-3 preset therefore reads a few tenths of a millivolt on both gates. The gate means also follow the data by a few tenths of a millivolt. The fullscale deck at typical (A and B both at 127, then both at 0, reltol 1e-4) read +0.31 and +0.34 mV against +0.08 and +0.10 mV in its preset run, with 0.03 mV between the gates (`signoff sim` of the fullscale bench on the work tree that became commit 0b81c81).
 
 In the CI run on e5cdce8 each trim code took two or three preset runs, the last of them only to show that the move from the run before had landed: a run within a few tenths of a millivolt of vb moved the next preset to within 0.03 mV of it (at typical: -0.441 and +0.239 mV, then +0.003 and +0.014 mV at code 192; +0.374 and -0.129, then -0.003 and -0.007 mV at code 169). A run within 2 mV of vb now hands the moved preset to the deck without that last run, and the deck checks its own gate means as before. A caller that takes its figures from the preset run itself (the sfdr sweep points and the model bench's skew runs) still gets a run within the deck check's limits.
+
+The detector deck at fast ran twice in that CI run: continued from the end of a preset run at 1e-3, its gate means read +1.02 and +1.05 mV. Continued instead from a preset run at its own reltol of 1e-4, whose gates a first such run had moved to within +0.03 and +0.09 mV of vb, the deck still drifted to -0.17 and +0.26 mV over its 30 ns, 0.43 mV apart, and ran a second time (`signoff sim` of the sfdr bench at fast on a work tree after 28c456f, stopped there). The two extra runs at 1e-4 saved nothing, so the deck continues from the preset run at 1e-3 as before.
