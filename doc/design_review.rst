@@ -135,7 +135,7 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - stated in the README as an operating condition; the datasheet is not written yet
    * - (25) The CPU budget could not be met at its own rates: the wake decks alone were about 88 CPU minutes and the sfdr tones about 49.
      - serious
-     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back, and CI still takes 335 CPU minutes against 180; the budget is not met.
+     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back (335 CPU minutes on e5cdce8). Operating points that no longer fall back to gmin stepping (doc/notes/operating_point_start.rst), a preset run's last move left to the deck's own gate check, and one chop state of the detector at a corner then took CI to 248 CPU minutes on 13ff6f8. The budget is not met: the wake decks, tones, detector and crossover decks and power-down decks alone take about 133 CPU minutes at the circuit's own rates (README, Running it).
      - the CPU line that .ci/run prints, recorded in the README with the minutes of each bench
    * - (26) A model trim that is a straight line through two codes cannot see a wrong bit weight.
      - serious

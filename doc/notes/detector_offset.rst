@@ -80,3 +80,5 @@ The offset is now taken from the sweep itself. The static runs with A at 127 and
      - -58.8
 
 The step residues still differ between A and B at slow (residue_diff 0.0075 in the same run), so the part of the image across the trim axis is left for the residue rows.
+
+Since commit 28c456f the sweep reads the detector in its straight chop state only, so the output's own skew at the near code comes from that one deck (doc/notes/detector_sweep_preset.rst). In the `.ci/run` on that commit the offsets were 0.1367, 0.1949 and 0.1625 ps at typical, slow and fast.

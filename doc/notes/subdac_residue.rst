@@ -95,3 +95,8 @@ What is left
 With both edges fast the residue has changed sign. At slow it is an overshoot of 0.8 to 1.5 % on the side that carries the current, and it decays with 85 to 140 ps. Two things feed it. The rising gate puts its gate-source charge on the common source, and that charge comes back through the on switch and the carrying node (the 80 to 90 ps tail above). The retimer rail also falls about 70 mV when the stronger drivers switch and takes about 270 ps to recover through the 27 ohm header and 10 pF, so every off gate keeps rising after its edge and the code changes later. In the copies, an ideal retimer rail brought trim code 0 from -0.8 and -1.5 % (A, B) to -0.3 and -0.9 % and moved the code change from 107 to 69 ps after switch-off. An ideal vcas on each line made the overshoot slightly larger (-1.75 and -1.63 % at trim code 255), so the cascode lines are not the cause. An ideal 8 ohm switch beside each dump switch, which brings the carrying side to about 5 ohm, also made it larger (-1.85 %), so the dump switch sets the carrying node's time constant but not the overshoot.
 
 The 2e-3 budget at slow is not reached with changes to the sub-DAC, retimer and bias cells. At trim code 255 the dummy window of A at slow is 318 ps from switch-off to switch-on (B's is 356 ps). The code changes about 100 ps into it and the edges take 75 to 165 ps, and the side that carries the current would then need some 6 time constants of 55 to 90 ps. A shorter code delay helps little, because a window 118 ps longer (trim code 0 against 255) moves A's overshoot only from -1.2 to -0.8 %. The next steps are a smaller charge on the common source when a switch turns off and a retimer rail that does not move with the code.
+
+How firmly the figure sits
+--------------------------
+
+Each crossover deck started from its gate preset moved by the miss of a static run at reltol 1e-4 (instead of by the shift of the deck before) put the fast residue at 0.00225 and residue_diff at 0.00079, against 0.00192 and 0.00047 in the CI run on 13ff6f8, with every deck's gate means within the check (worst +0.12 and +0.30 mV, against +0.07 and +0.19 mV in that run); the slow figures moved from 0.01524 to 0.01523 (`signoff sim` of the crossover bench at slow and fast on a work tree after 13ff6f8). The fast residue therefore is not firmly met: two acceptable gate presets put it on either side of its 2e-3 limit. The new start saved four of the five second runs at slow and fast, about 5 CPU minutes over the bench and the planted fault's run of it, and the bench keeps its start from the deck before, so that its figures stay comparable with the runs before.

@@ -39,11 +39,11 @@ The clock must run whenever pd is low. If it stops for a microsecond or more wit
 
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit abbb473, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF FAIL on two items. Its pending list still held the detector_offset row, which the run met at every corner, and signoff asks for such a row to be removed. In the run of the planted retimer fault a gate preset at slow, code 255, stalled 0.195 mV short of its 0.1 mV target after four runs and the crossover bench stopped, so the fault, which the typical and fast runs caught (code_after_off -129 and -108 ps), was not counted. The row is gone from `signoff/pending`, and a stalled preset search is now left to the deck's own check of its gate means. The `.ci/run` on commit e5cdce8 (2026-12-21, fresh clone, empty HOME, 8 cores) then ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for every one of the 96 figures in its values file.
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit 13ff6f8, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF OPEN for both configurations, with both planted faults caught. Against the run on abbb473, 20 of the 96 figures of its values file moved: the detector offsets by up to 0.0022 ps (0.1377, 0.1944 and 0.1604 ps before), because the sweep now reads one chop state of the detector (see below); residue_diff at typical and slow by 0.000026 and 0.000053 (0.002291 and 0.007481 before), because the crossover decks started from other gate shifts; and the rest by less than 0.1 % of their value, from the changed preset runs and operating points (see Running it).
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
-Figures from `.ci/run` on commit abbb473, in a fresh clone with an empty HOME, on 2026-12-21.
+Figures from `.ci/run` on commit 13ff6f8, in a fresh clone with an empty HOME, on 2026-12-21.
 
 | Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,13 +71,13 @@ Figures from `.ci/run` on commit abbb473, in a fresh clone with an empty HOME, o
 | wimpel_dac | crossover_margin | at least 0.15 V | 0.3512 | 0.2585 | 0.4507 | schematic | met |
 | wimpel_dac | gate_high | at most 1.45 V | 1.174 | 1.147 | 1.21 | schematic | met |
 | wimpel_dac | off_switch_share | at most 0.1 % | 0.0002528 | 0.0002591 | 0.001122 | schematic | met |
-| wimpel_dac | detector_offset | at most 0.5 ps | 0.1377 | 0.1944 | 0.1604 | schematic | met |
+| wimpel_dac | detector_offset | at most 0.5 ps | 0.1367 | 0.1949 | 0.1625 | schematic | met |
 | wimpel_dac | wake_pause | at most 1 LSB | 0.03031 | 0.1345 | 0.04318 | schematic | met |
 | wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.101 | 1.071 | 1.153 | schematic | met |
 | wimpel_dac | wake_gate_peak | at most 1.45 V | 1.146 | 1.072 | 1.254 | schematic | met |
 | wimpel_dac | code_after_off | at least 30 ps | 69.76 | 106.7 | 48.85 | schematic | met |
-| wimpel_dac | residue | at most 0.002 | 0.006504 | 0.01525 | 0.001925 | schematic | missed |
-| wimpel_dac | residue_diff | at most 0.001 | 0.002291 | 0.007481 | 0.0004698 | schematic | missed |
+| wimpel_dac | residue | at most 0.002 | 0.006504 | 0.01524 | 0.001924 | schematic | missed |
+| wimpel_dac | residue_diff | at most 0.001 | 0.002265 | 0.007428 | 0.0004696 | schematic | missed |
 | wimpel_dac | data_margin | at least 150 ps | 298.1 | 307.6 | 208.1 | schematic | met |
 | wimpel_dac | gain_mismatch | at most 0.41 % | 0.3093 (16 samples, worst sample 15) |  |  | schematic | met |
 | mux_core | gate_high | at most 1.45 V | 1.184 | 1.149 | 1.204 | layout | met |
@@ -99,15 +99,15 @@ Margin of each measured row: the least distance of its figures from the nearer l
 | wimpel_dac | sfdr_stretch | 2.824 |  |  |
 | wimpel_dac | sfdr_low_stretch | 4.669 |  |  |
 | wimpel_dac | crossover_margin | 0.2012 | 0.1085 | 0.3007 |
-| wimpel_dac | gate_high | 0.2756 | 0.3032 | 0.2403 |
+| wimpel_dac | gate_high | 0.2755 | 0.3032 | 0.2403 |
 | wimpel_dac | off_switch_share | 0.09975 | 0.09974 | 0.09888 |
-| wimpel_dac | detector_offset | 0.3623 | 0.3056 | 0.3396 |
+| wimpel_dac | detector_offset | 0.3633 | 0.3051 | 0.3375 |
 | wimpel_dac | wake_pause | 0.9697 | 0.8655 | 0.9568 |
 | wimpel_dac | wake_pause_gate_peak | 0.349 | 0.3793 | 0.297 |
 | wimpel_dac | wake_gate_peak | 0.3043 | 0.3775 | 0.1962 |
 | wimpel_dac | code_after_off | 39.76 | 76.72 | 18.85 |
-| wimpel_dac | residue | -0.004504 | -0.01325 | 7.542e-05 |
-| wimpel_dac | residue_diff | -0.001291 | -0.006481 | 0.0005302 |
+| wimpel_dac | residue | -0.004504 | -0.01324 | 7.563e-05 |
+| wimpel_dac | residue_diff | -0.001265 | -0.006428 | 0.0005304 |
 | wimpel_dac | data_margin | 148.1 | 157.6 | 58.06 |
 | wimpel_dac | gain_mismatch | 0.1007 |  |  |
 | mux_core | gate_high | 0.2658 | 0.3006 | 0.2461 |
@@ -117,26 +117,26 @@ Margin of each measured row: the least distance of its figures from the nearer l
 
 The model-side rows (image, skew, model_sfdr_typ and the goal model_agreement_db), the logic rows and the flow rows have no figure because the model, the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed.
 
-The sfdr bench takes its trim code from a short detector sweep on the whole circuit, with A at 127 and B at 0 as in a calibration at power-up, and runs the tone at that code. The sweep applies the code that dac_cal's two chopped passes would commit for the nulls it reads, an odd code within one code of the null. The same static runs give the output's own skew at each code from their mean differential output, so the detector offset is the distance between the two nulls times the output's skew per code. The same run gives:
+The sfdr bench takes its trim code from a short detector sweep on the whole circuit, with A at 127 and B at 0 as in a calibration at power-up, and runs the tone at that code. The sweep reads the detector in its straight chop state and applies the code that dac_cal's two chopped passes would commit for that null, an odd code within one code of it. At a corner there is no mismatch, and the swapped state read the mirror of the straight one within 0.005 code at every corner (run on e5cdce8), so its 30 ns deck is no longer run (doc/notes/detector_sweep_preset.rst); the offset that chopping removes is measured in the model bench's mismatch samples. The same static runs give the output's own skew at each code from their mean differential output, so the detector offset is the distance between the two nulls times the output's skew per code. The same run gives:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Null of the detector sweep (code) | 167.37 | 172.81 | 174.90 |
+| Null of the detector sweep (code) | 167.36 | 172.82 | 174.93 |
 | Trim code applied | 167 | 173 | 175 |
-| Output's own null, from the static runs (code) | 166.70 | 171.66 | 174.07 |
+| Output's own null, from the static runs (code) | 166.70 | 171.66 | 174.08 |
 | Output skew a code (ps) | 0.208 | 0.169 | 0.193 |
 | Image at the applied code (dBc) | -54.6 | -55.7 | -58.8 |
 | SFDR of the tone's ideal 7-bit codes (dBc) | 50.9 | 50.9 | 50.9 |
 | Supply power during the tone (mW) | 24.2 | 19.8 | 29.2 |
 
-At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.38 and +0.30 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
+At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.37 and +0.28 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
 
 The crossover bench prints the overlap of each crossover, from the incoming gate rising through the switch threshold to the outgoing one falling through it, in ps:
 
 | Crossover, trim code | Typical | Slow | Fast |
 |---|---|---|---|
 | A to B, 0 / 128 / 255 | 58.6 / 118.7 / 179.4 | 74.6 / 128.9 / 182.4 | 48.7 / 102.2 / 152.7 |
-| B to A, 0 / 128 / 255 | 120.6 / 118.5 / 116.3 | 128.7 / 126.3 / 124.0 | 102.7 / 101.9 / 100.4 |
+| B to A, 0 / 128 / 255 | 120.6 / 118.5 / 116.3 | 128.8 / 126.3 / 124.0 | 102.7 / 101.9 / 100.4 |
 
 The residue at switch-on came from the retimer's weak switch gate pull-up rather than from the sub-DAC node, and stronger drivers took it to the figures in the table (doc/notes/subdac_residue.rst). It still misses at typical and slow, with three recorded attempts in doc/attempts.
 
@@ -182,23 +182,32 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on abbb473 took 3718 s (62 minutes) of wall time on 8 cores and 335 CPU minutes, the user and system time of `make test`, against 372 on 862b3ad. The run on e5cdce8 took 3722 s and 335 CPU minutes. That is still well over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in that run, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core), and 15.6 minutes more for the planted retimer fault, which runs the crossover bench again at every corner:
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 13ff6f8 took 2703 s (45 minutes) of wall time on 8 cores and 248 CPU minutes, the user and system time of `make test`, against 335 on e5cdce8 and 372 on 862b3ad. That is still over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in the two runs, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core; a deck run a second time after its gate means missed counts once), with the planted retimer fault, which runs the crossover bench again at every corner, on a line of its own:
 
-| Bench | Decks | Minutes |
-|---|---:|---:|
-| sfdr | 49 | 82.9 |
-| model | 94 | 57.7 |
-| wake | 21 | 46.3 |
-| wake_pause | 21 | 42.7 |
-| crossover | 43 | 26.8 |
-| fullscale | 18 | 11.7 |
-| powerdown | 2 | 9.4 |
-| sfdr_low | 6 | 8.4 |
-| linearity | 16 | 2.8 |
-| gates | 3 | 0.7 |
-| all | 273 | 289.4 |
+| Bench | Minutes on e5cdce8 | Decks on 13ff6f8 | Minutes on 13ff6f8 |
+|---|---:|---:|---:|
+| sfdr | 80.2 | 45 | 47.5 |
+| wake_pause | 43.7 | 22 | 37.7 |
+| wake | 47.9 | 22 | 37.5 |
+| model | 48.1 | 97 | 29.3 |
+| crossover | 27.3 | 40 | 18.8 |
+| powerdown | 9.0 | 2 | 8.4 |
+| fullscale | 12.7 | 19 | 7.6 |
+| sfdr_low | 9.3 | 6 | 7.2 |
+| linearity | 2.3 | 16 | 2.3 |
+| gates | 0.7 | 3 | 0.6 |
+| all benches | 281.2 | 272 | 196.8 |
+| retimer fault (crossover again) | 29.9 | 40 | 18.7 |
 
-Three changes took time off: the extracted multiplexer is simulated as 43 devices instead of 299 fingers (20 to 32 % off a whole-circuit deck), the sfdr bench runs one tone a corner instead of two, and the model bench takes its DC levels from operating points and runs its skew decks at the corners only. The gate presets put most of it back. Each bench finds its gates' running state with short runs of 2.75 ns (two to four for the first trim code of a corner, one or two for the next), and a deck whose own gate means miss runs once more. The sfdr bench's two 30 ns detector decks stay at reltol 1e-4, because at 1e-3 they moved the null by 0.66 code at typical (doc/notes/detector_sweep_preset.rst), and with the second runs of those that missed their gate means they took 10 to 14 minutes a corner. The wake decks need 200 ns after release at every corner.
+What took time off, from the first run to the second:
+
+- Operating points. 249 operating points of the whole circuit had fallen back to gmin stepping (7 to 25 s each), among them every deck at slow, where Newton failed on the reference diode because the nodeset left the pins at 0 V. The nodeset now holds the pins, and the held clock state and a running deck's start are each solved once a bench; 103 fell back in the second run (doc/notes/operating_point_start.rst).
+- Preset runs. A run within 2 mV of vb hands its moved preset to the deck, whose own gate check stands, instead of a last run to show it landed: 92 preset runs instead of 117 (doc/notes/gate_preset.rst).
+- One chop state. At a corner the detector's two chop states read mirror images, so the sweep reads the straight one only (doc/notes/detector_sweep_preset.rst).
+
+Tried and not kept: the wake decks at reltol 3e-3 (40 % faster, but the reference deck's gate means missed by millivolts, doc/notes/wake_tolerance.rst), the detector reading from a replay of the filter alone or extrapolated from a shorter deck (off by up to a code, doc/notes/detector_sweep_preset.rst), the detector deck continued from a preset run at its own reltol (it still ran twice at fast, doc/notes/gate_preset.rst), and the crossover decks started from a static run at 1e-4 (four second runs fewer, about 5 minutes, but it moved the fast residue across its limit, doc/notes/subdac_residue.rst).
+
+What is left is mostly simulated time at the circuit's own rate. The whole circuit has 730 PSP devices, and ngspice spends 80 to 95 % of a deck loading them, 7 to 24 ms a load, so a running deck costs about 4 CPU seconds a simulated nanosecond at reltol 1e-3 with trtol 20, 6 for a tone at 1e-3 and 13 at 1e-4. In the run on 13ff6f8 the six wake decks, 200 ns after release each, took 67 minutes with their references, the three 72 ns tones and three 30 ns detector decks at 1e-4 took 36, the nine 6.5 ns crossover decks at 1e-4 took 11 and the fault's nine 11 more, and the two 300 ns power-down decks 8: about 133 minutes before any preset run, operating point, mismatch sample or second run. The crossover decks ran a second time in 14 of their 18 runs, because at 1e-4 their gate means sit up to a millivolt off presets found at 1e-3, and the detector deck in two of three; the deck times count only the second of each. The CI line less the deck times leaves about 30 minutes for synthesis, layout, extraction, the tests, the benches' own Python and those first runs.
 
 The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are listed in `requirements.txt`, which `make tone`, `make test` and `.ci/run` install where missing.
 
