@@ -1,17 +1,41 @@
 """Last point of an ASCII raw file."""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from wimpel.waveform import WaveformError, mean_over_periods, pulse_of, read_raw_last
 
-CASES = Path(__file__).parent / "cases"
+# a two-point ASCII raw file as ngspice writes it, whose last point is the known answer
+STATE_RAW = "\n".join([
+    "Title: * a short run",
+    "Date: Sun Dec 20 04:44:09  2026",
+    "Plotname: Transient Analysis",
+    "Flags: real",
+    "No. Variables: 3",
+    "No. Points: 2",
+    "Variables:",
+    "\t0\ttime\ttime",
+    "\t1\tv(a)\tvoltage",
+    "\t2\ti(vdd)\tcurrent",
+    "Values:",
+    " 0\t0.000000000000000e+00",
+    "\t1.200000000000000e+00",
+    "\t-1.000000000000000e-03",
+    " 1\t1.000000000000000e-09",
+    "\t6.000000000000000e-01",
+    "\t-2.500000000000000e-03",
+]) + "\n"
 
 
-def test_last_point_by_name():
-    state = read_raw_last(CASES / "state.raw")
+@pytest.fixture
+def state_raw(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(STATE_RAW)
+    return path
+
+
+def test_last_point_by_name(state_raw):
+    state = read_raw_last(state_raw)
     assert state == {"time": 1e-9, "v(a)": 0.6, "i(vdd)": -2.5e-3}
 
 
@@ -24,8 +48,8 @@ def test_last_point_by_name():
     lambda text: "",
 ])
 def test_garbled_raw_files_fail(tmp_path, cut):
-    path = tmp_path / "state.raw"
-    path.write_text(cut((CASES / "state.raw").read_text()))
+    path = tmp_path / "garbled.raw"
+    path.write_text(cut(STATE_RAW))
     with pytest.raises(WaveformError):
         read_raw_last(path)
 
