@@ -661,8 +661,8 @@ def solution(corner, name, body):
     ngspice(corner, name, "\n".join([body, ".tran 1p 1p", ".control", "run",
                                       "set filetype=ascii", f"write {name}.raw", ".endc"]))
     state = read_raw_last(corner.folder / f"{name}.raw")
-    return {name: value for name, value in state.items()
-            if name.startswith("v(") and "#" not in name and not name.endswith("_src)")}
+    return {node: value for node, value in state.items()
+            if node.startswith("v(") and "#" not in node and not node.endswith("_src)")}
 
 
 def held_solution(corner):

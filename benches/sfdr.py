@@ -49,18 +49,17 @@ def run_state(corner, code):
     return preset
 
 
-def filter_output(corner, preset, filter_nodes, chop, shift=(0.0, 0.0)):
-    """Mean differential filter output in one chop state on the whole circuit, continued from a preset run's end.
+def filter_output(corner, preset, filter_nodes):
+    """Mean differential filter output, chop low, on the whole circuit, continued from a preset run's end.
 
-    Also gives the mean differential output over the same whole periods, and
-    the shifts of the gate presets that it ran with, starting from shift.
+    Also gives the mean differential output over the same whole periods.
     Where the gate means miss, the preset run is repeated from moved gate
     presets and the deck continues from its end instead: the charge of a gate
     sits on its coupling capacitor's inner node too, so moving the gate node
     of a continued state alone does not move its mean.
     """
     code = preset.code
-    name = f"detector_{code}_{'swapped' if chop else 'straight'}"
+    name = f"detector_{code}_straight"
     vectors = "vout " + " ".join(bench.GATES)
     start = (READ_NS - 4) * 1e-9
 
@@ -75,7 +74,7 @@ def filter_output(corner, preset, filter_nodes, chop, shift=(0.0, 0.0)):
         body = "\n".join([
             bench.supplies(), clock_from_phase(), bench.static_gate_lines("a", 127, corner.vdd),
             bench.static_gate_lines("b", 0, corner.vdd), bench.trim_lines(code, corner.vdd),
-            f"Vchop chop 0 {'{vdd}' if chop else 0}", "Vcmpclk cmp_clk 0 0", bench.dut(),
+            "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
             bench.ic_lines(kept),
             f".save v(xdut.lp_p) v(xdut.lp_n) v(out_p) v(out_n) {' '.join(bench.GATES)}",
             f".tran 5p {READ_NS}n {READ_NS - 4.1}n 10p",
@@ -95,8 +94,8 @@ def filter_output(corner, preset, filter_nodes, chop, shift=(0.0, 0.0)):
         vout = mean_over_periods(record.time, record["vout"], start, bench.PERIOD, 4)
         return (level, vout), bench.record_offsets(name, record, start, 4)
 
-    (level, vout), shift = bench.own_gates(name, deck, shift)
-    return level, vout, shift
+    (level, vout), _ = bench.own_gates(name, deck)
+    return level, vout
 
 
 def sweep(corner):
@@ -132,7 +131,7 @@ def sweep(corner):
         duty[code] = run.means["drive_a"] - run.means["drive_b"]
         output[code] = output_skew_ps(run.means["vout"], levels["a_high"], levels["b_low"])
     nodes = bench.filter_state(corner, f"replay_{near}", runs[near].record, STATE_AT - bench.PERIOD, chops=(False,))
-    reading, vout_near, _ = filter_output(corner, runs[near], nodes[False], chop=False)
+    reading, vout_near = filter_output(corner, runs[near], nodes[False])
     codes = sorted(duty)
     slope = np.polyfit(codes, [duty[code] for code in codes], 1)[0]
     if slope <= 0:
