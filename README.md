@@ -35,7 +35,7 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | strongarm | StrongARM comparator with a NOR set-reset latch, 2 mV of offset sigma. |
 | dac_cal (RTL) | Two chopped 7-bit SAR passes on trim[7:1], c1 + c2 + 1 on trim[7:0], a result register, abort on pd or start, a clipped flag and a gated clock. |
 
-The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast, against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
+The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast (a run outside CI for the third round of the design review, finding 24 of doc/design_review.rst), against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
 
 ## Results
 
@@ -165,7 +165,7 @@ The spectrum above is the sfdr_low run at typical of the CI run on abbb473, plot
 
 ![mux_core layout](doc/mux_core_layout.png)
 
-mux_core is 146 um by 126 um (18430 um2), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core with its 299 fingers merged as m copies of the drawn finger into 43 devices, as many as the schematic has (doc/notes/merged_extraction.rst). The 1113 fF of wiring is from the pex of the CI run on 862b3ad. The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
+mux_core is 146 um by 126 um (18430 um2, signoff's area figure in the CI run on 13ff6f8), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core with its 299 fingers merged as m copies of the drawn finger into 43 devices, as many as the schematic has (doc/notes/merged_extraction.rst). The 1113 fF of wiring is from the pex of the CI run on 862b3ad. The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
 
 ## Crossed corners
 
