@@ -182,7 +182,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 13ff6f8 took 2703 s (45 minutes) of wall time on 8 cores and 248 CPU minutes, the user and system time of `make test`, against 335 on e5cdce8 and 372 on 862b3ad. That is still over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in the two runs, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core; a deck run a second time after its gate means missed counts once), with the planted retimer fault, which runs the crossover bench again at every corner, on a line of its own:
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 13ff6f8 took 2703 s (45 minutes) of wall time on 8 cores and 248 CPU minutes, the user and system time of `make test`, against 335 on e5cdce8 and 372 on 862b3ad. The run on 0e014d8, whose code changes since 13ff6f8 leave every deck as it was, took 2688 s and 252 CPU minutes, ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for all 102 figures of its two values files. That is still over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in the two runs, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core; a deck run a second time after its gate means missed counts once), with the planted retimer fault, which runs the crossover bench again at every corner, on a line of its own:
 
 | Bench | Minutes on e5cdce8 | Decks on 13ff6f8 | Minutes on 13ff6f8 |
 |---|---:|---:|---:|
