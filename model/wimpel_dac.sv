@@ -79,7 +79,8 @@ module wimpel_dac;
 
   // Detector
   // The filter output (mV) moves from filter_start towards filter_target from filter_since
-  // on. The chopper swaps the filter inputs, so only the skew term changes sign.
+  // on. The chopper swaps the drivers at the filter's input, so the skew and the ripple
+  // change sign with chop and only the comparator offset keeps its own.
   real filter_start, filter_target, filter_since;
   bit detector_ready = 1'b0;
 
@@ -107,7 +108,7 @@ module wimpel_dac;
 
   always @(trim, chop) if (detector_ready) retarget();
 
-  always @(posedge cmp_clk) cmp <= filter_at(now()) + ripple_at(now()) + cmp_offset_mv > 0.0;
+  always @(posedge cmp_clk) cmp <= filter_at(now()) + (chop ? -1.0 : 1.0) * ripple_at(now()) + cmp_offset_mv > 0.0;
 
   // Parameter file
   task automatic fresh(input real slot, input string name);

@@ -138,6 +138,15 @@ def test_chopping_cancels_the_comparator_offset(build, offset_mv):
     assert abs(offset - 150.3) <= 1
 
 
+@pytest.mark.parametrize("ripple_mv", [4.0, -4.0])
+def test_chopping_keeps_the_ripple(build, ripple_mv):
+    # The strobes fall on whole bench periods, so the ripple reads ripple_mv there. It
+    # follows the drivers through the chopper, so both passes see it as skew.
+    shift = ripple_mv / GAIN / (SLOPE * STEP_PS)
+    code = run(parameters(duty_null=150.3, ripple_mv=ripple_mv), build).figures["trim_code"]
+    assert abs(code - (150.3 - shift)) <= 1.5
+
+
 @pytest.mark.parametrize("null, end", [(-5.0, 1), (260.0, 255)])
 def test_null_beyond_the_trim_range_clips(build, null, end):
     figures = run(parameters(duty_null=null), build).figures
