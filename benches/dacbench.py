@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from wimpel.gates import LIMIT, SPREAD, GateError, check_offsets, gate_offsets, next_preset, worst  # noqa: E402
 from wimpel.spectrum import cell_states  # noqa: E402
-from wimpel.waveform import mean_over_periods, pulse_of, read_raw_last, read_wrdata  # noqa: E402
+from wimpel.waveform import mean_over_periods, pulse_of, read_raw_last, read_wrdata, repeating_source  # noqa: E402
 
 PERIOD = 1e-9
 DUTY = 0.49
@@ -338,6 +338,59 @@ def filter_state(corner, name, record, start, stop=REPLAY, chops=(False, True)):
             elif key == f"v({instance}_n)":
                 nodes[chop]["v(xdut.lp_n)"] = value
     return nodes
+
+
+# A reading replay starts from the settled trapezoid replay, 0.1 mV or so from its
+# own state, and the ladder's slowest mode is about 10 ns: at typical it held
+# within 1 uV from 75 ns.
+READING_REPLAY = 90e-9
+# driver points within 0.5 mV of the record: 286 of 722 over three periods, and
+# the reading within 5 uV of the unthinned replay's at typical
+THINNING = 0.5e-3
+
+
+def filter_reading(corner, name, record, start, periods, nodes, stop=READING_REPLAY):
+    """Settled chop-low filter output, fed the whole circuit's own drivers over whole periods from start.
+
+    The filter and the comparator run alone from nodes (named as in the whole
+    circuit), with each driver repeating its record thinned to THINNING.
+    Trapezoids with the same levels, edges and means read up to 0.25 mV off,
+    so the shape of the driver edges counts here. Returns the mean over the
+    last `periods` periods, which must hold within REPLAY_DRIFT of the ones before.
+    """
+    span = periods * PERIOD
+    sources = [f"Vdrv{side} drv_{side} 0 "
+               + repeating_source(record.time, record[f"v(xdut.drv_{side})"], start, span, THINNING)
+               for side in ("a", "b")]
+    presets = {}
+    for key, value in nodes.items():
+        if key.startswith("v(xdut.xfilt."):
+            presets["v(xs." + key[len("v(xdut.xfilt."):]] = value
+        elif key.startswith("v(xdut.xcmp."):
+            presets["v(xcs." + key[len("v(xdut.xcmp."):]] = value
+        elif key in ("v(xdut.lp_p)", "v(xdut.lp_n)"):
+            presets["v(xs_" + key[-2] + ")"] = value
+    if not any(key.startswith("v(xs.mid") for key in presets):
+        raise BenchError(f"{name}: no ladder state to start from")
+    before, after = stop - 2 * span, stop - span
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vcmpclk cmp_clk 0 0", "Vchop chop_xs 0 0",
+        *sources,
+        "xs vdd 0 pd drv_a drv_b chop_xs xs_p xs_n duty_filter",
+        "xcs vdd 0 pd cmp_clk xs_p xs_n cmp_xs strongarm",
+        ic_lines(presets),
+        f".tran 5p {stop:.6g} {before:.6g} 50p",
+        ".control", "run",
+        "let straight = v(xs_p) - v(xs_n)",
+        f"meas tran reading_before avg straight from={before:.6g} to={after:.6g}",
+        f"meas tran reading avg straight from={after:.6g} to={stop:.6g}",
+        ".endc",
+    ])
+    earlier, reading = need(values(ngspice(corner, name, body)), "reading_before", "reading")
+    if abs(reading - earlier) > REPLAY_DRIFT:
+        raise BenchError(f"{name}: the filter still moves by {abs(reading - earlier) * 1e6:.1f} uV "
+                         f"over {periods} periods")
+    return reading
 
 
 _vb = {}

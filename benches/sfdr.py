@@ -16,11 +16,13 @@ FIRST_CODES = (64, 192)
 # taken where both bench clocks are flat, so that no start-up cycle disturbs the filter.
 STATE_AT = bench.PRESET_RUN
 PHASE = STATE_AT % bench.PERIOD
-# From the replay's preset the reading moved by up to 0.84 mV and decayed with
-# the ladder's slowest mode (about 10 ns). At 30 ns it was within 0.07 mV of
-# its value at 40 ns at every corner, a tenth of a trim code.
-READ_NS = 30
-SETTLED = 50e-6
+# The drivers of the continued deck settle within about 9 ns at reltol 1e-4
+# (typical, code 169), while the ladder takes some 80 ns. So the deck runs until
+# its drivers repeat, and the filter alone reads their last three periods.
+DECK_NS = 15
+DRIVER_PERIODS = 3
+# 0.02 mV of driver duty is about 0.03 trim code
+DRIVERS_SETTLED = 20e-6
 FILTER_NODES = ("v(xdut.xfilt.", "v(xdut.xcmp.", "v(xdut.lp_p)", "v(xdut.lp_n)")
 DRIVEN = re.compile(r"_src\)$|^v\((vdd|pd|chop|cmp_clk|trim\d)\)$")
 # A on the output, at 127, and B at 0; then B on the output at 0
@@ -50,18 +52,23 @@ def run_state(corner, code):
 
 
 def filter_output(corner, preset, filter_nodes):
-    """Mean differential filter output, chop low, on the whole circuit, continued from a preset run's end.
+    """Settled filter output, chop low, for the whole circuit's drivers continued from a preset run's end.
 
-    Also gives the mean differential output over the same whole periods.
-    Where the gate means miss, the preset run is repeated from moved gate
-    presets and the deck continues from its end instead: the charge of a gate
-    sits on its coupling capacitor's inner node too, so moving the gate node
-    of a continued state alone does not move its mean.
+    The whole circuit runs for DECK_NS at its own tolerance and the filter
+    alone then replays its last DRIVER_PERIODS periods of driver waveforms
+    until the ladder settles. Also gives the mean differential output over the
+    deck's last four periods. Where the gate means miss, the preset run is
+    repeated from moved gate presets and the deck continues from its end
+    instead: the charge of a gate sits on its coupling capacitor's inner node
+    too, so moving the gate node of a continued state alone does not move its mean.
     """
     code = preset.code
     name = f"detector_{code}_straight"
-    vectors = "vout " + " ".join(bench.GATES)
-    start = (READ_NS - 4) * 1e-9
+    drivers = ["v(xdut.drv_a)", "v(xdut.drv_b)"]
+    vectors = ["vout", *bench.GATES, *drivers]
+    span = DRIVER_PERIODS * bench.PERIOD
+    start = (DECK_NS - 4) * 1e-9
+    stop = DECK_NS * 1e-9
 
     def deck(gates):
         state = preset.state
@@ -76,25 +83,26 @@ def filter_output(corner, preset, filter_nodes):
             bench.static_gate_lines("b", 0, corner.vdd), bench.trim_lines(code, corner.vdd),
             "Vchop chop 0 0", "Vcmpclk cmp_clk 0 0", bench.dut(),
             bench.ic_lines(kept),
-            f".save v(xdut.lp_p) v(xdut.lp_n) v(out_p) v(out_n) {' '.join(bench.GATES)}",
-            f".tran 5p {READ_NS}n {READ_NS - 4.1}n 10p",
+            f".save v(out_p) v(out_n) {' '.join(bench.GATES)} {' '.join(drivers)}",
+            f".tran 5p {stop:.6g} {stop - 2 * span - 0.1e-9:.6g} 10p",
             ".control", "run",
-            "let lp_diff = v(xdut.lp_p) - v(xdut.lp_n)",
-            f"meas tran lp_before avg lp_diff from={READ_NS - 4}n to={READ_NS - 2}n",
-            f"meas tran lp avg lp_diff from={READ_NS - 2}n to={READ_NS}n",
             "let vout = v(out_p) - v(out_n)",
             "set wr_vecnames",
-            f"wrdata {name}.txt {vectors}",
+            f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc",
         ])
-        before, level = bench.need(bench.values(bench.ngspice(corner, name, body)), "lp_before", "lp")
-        if abs(level - before) > SETTLED:
-            raise bench.BenchError(f"{name}: the filter output still moves by {abs(level - before) * 1e6:.0f} uV in 2 ns")
-        record = read_wrdata(corner.folder / f"{name}.txt", vectors=4)
+        bench.ngspice(corner, name, body)
+        record = read_wrdata(corner.folder / f"{name}.txt", vectors=len(vectors))
         vout = mean_over_periods(record.time, record["vout"], start, bench.PERIOD, 4)
-        return (level, vout), bench.record_offsets(name, record, start, 4)
+        return (record, vout), bench.record_offsets(name, record, start, 4)
 
-    (level, vout), _ = bench.own_gates(name, deck)
+    (record, vout), _ = bench.own_gates(name, deck)
+    duty = [mean_over_periods(record.time, record[drivers[0]] - record[drivers[1]], begin, span, 1)
+            for begin in (stop - 2 * span, stop - span)]
+    if abs(duty[1] - duty[0]) > DRIVERS_SETTLED:
+        raise bench.BenchError(f"{name}: the driver duty still moves by {abs(duty[1] - duty[0]) * 1e6:.0f} uV "
+                               f"over {DRIVER_PERIODS} periods")
+    level = bench.filter_reading(corner, f"reading_{code}", record, stop - span, DRIVER_PERIODS, filter_nodes)
     return level, vout
 
 

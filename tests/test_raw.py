@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wimpel.waveform import WaveformError, mean_over_periods, pulse_of, read_raw_last
+from wimpel.waveform import WaveformError, mean_over_periods, pulse_of, read_raw_last, repeating_source, thin
 
 # a two-point ASCII raw file as ngspice writes it, whose last point is the known answer
 STATE_RAW = "\n".join([
@@ -99,3 +99,57 @@ def test_pulse_keeps_the_mean_of_a_rounded_edge():
 def test_pulse_refuses_flat_or_busy_records(value):
     with pytest.raises(WaveformError):
         pulse_of(np.linspace(0, 1e-9, 101), value, 0.0, 1e-9)
+
+
+def test_thin_keeps_the_corners_of_a_trapezoid():
+    time = np.linspace(0, 1e-9, 1001)
+    value = trapezoid(time, 0.0, 1.2, 0.3e-9, 50e-12, 0.7e-9, 40e-12, 1e-9)
+    kept = thin(time, value, 1e-3)
+    # the top sits at 1.2 to within rounding from point 350, so its first rounded point may join the corners
+    assert {0, 300, 350, 700, 740, 1000} <= set(kept) and len(kept) <= 7
+
+
+@pytest.mark.parametrize("height", [1.0, -1.0])
+def test_thin_drops_a_point_only_within_tolerance(height):
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, height, 0.0])
+    assert list(thin(time, value, 0.99)) == [0, 1, 2]
+    assert list(thin(time, value, 1.01)) == [0, 2]
+
+
+def test_thin_stays_within_tolerance_of_a_sine():
+    time = np.linspace(0, 1e-9, 2001)
+    value = np.sin(2 * np.pi * time / 1e-9)
+    coarse, fine = thin(time, value, 1e-3), thin(time, value, 1e-4)
+    assert len(coarse) < len(fine) < len(time)
+    for kept, tolerance in ((coarse, 1e-3), (fine, 1e-4)):
+        assert np.max(np.abs(np.interp(time, time[kept], value[kept]) - value)) <= tolerance
+
+
+@pytest.mark.parametrize("time, value, tolerance", [
+    (np.linspace(0, 1, 11), np.zeros(10), 0.1),
+    (np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.1),
+    (np.linspace(0, 1, 11), np.zeros(11), 0.0),
+])
+def test_thin_refuses_a_garbled_record(time, value, tolerance):
+    with pytest.raises(WaveformError):
+        thin(time, value, tolerance)
+
+
+def test_repeating_source_keeps_the_mean_and_starts_from_zero():
+    period = 1e-9
+    time = np.linspace(0, 3e-9, 30001)
+    value = trapezoid(time, 0.0, 1.2, 0.2e-9, 30e-12, 0.7e-9, 50e-12, period)
+    source = repeating_source(time, value, 1e-9, 2 * period, 1e-4)
+    assert source.startswith("pwl(") and source.endswith(") r=0")
+    numbers = np.array(source[4:-5].split(), dtype=float)
+    moments, levels = numbers[0::2], numbers[1::2]
+    assert moments[0] == 0 and moments[-1] == pytest.approx(2 * period)
+    assert np.trapezoid(levels, moments) / (2 * period) == pytest.approx(
+        mean_over_periods(time, value, 1e-9, period, 2), abs=1e-4)
+
+
+def test_repeating_source_needs_the_whole_window():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(WaveformError):
+        repeating_source(time, np.zeros(101), 0.5e-9, 1e-9, 1e-4)

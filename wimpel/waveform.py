@@ -275,3 +275,53 @@ def pulse_of(time, value, start, period):
         raise WaveformError("the edges do not fit in the period")
     first, second = (high, low) if starts_high else (low, high)
     return Pulse(first, second, delay, lead, trail, flat, period)
+
+
+def thin(time, value, tolerance):
+    """Indices of the points that keep a piecewise-linear record within tolerance of itself.
+
+    Each dropped point lies within tolerance of the line between the points
+    kept on either side of it (Douglas and Peucker's rule), and the ends stay.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise WaveformError("time and value must be equal one-dimensional records of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("the record's time must rise")
+    if not tolerance > 0:
+        raise WaveformError("the tolerance must be positive")
+    keep = np.zeros(len(time), dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = value[first] + (value[last] - value[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        miss = np.abs(value[inner] - line)
+        worst = int(np.argmax(miss))
+        if miss[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return np.flatnonzero(keep)
+
+
+def repeating_source(time, value, start, span, tolerance):
+    """ngspice pwl source that repeats the record over [start, start + span), thinned to tolerance.
+
+    The last point takes the first one's level, so the repeats join without a
+    step. The record must cover the window.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _check_window(time, start, start + span)
+    inside = (time > start) & (time < start + span)
+    grid = np.concatenate(([start], time[inside], [start + span]))
+    level = np.interp(grid, time, value)
+    level[-1] = level[0]
+    kept = thin(grid, level, tolerance)
+    points = " ".join(f"{moment - start:.6e} {level[index]:.7g}" for index, moment in zip(kept, grid[kept]))
+    return f"pwl({points}) r=0"

@@ -43,3 +43,44 @@ The two 30 ns detector decks cost more than the tone, so they were run both ways
 The two detector decks of a corner, 30 ns each at reltol 1e-4, took 37 of the 310 ngspice minutes of the CI run on e5cdce8, and a second run of the straight deck at slow and at fast (its gate means missed) took 13 more. Chopping cancels the offset of the filter and the comparator, which comes from mismatch, and a corner has none: in that run the swapped deck read the mirror of the straight one at every corner (straight and swapped +0.9733 and -0.9675 mV at typical, -0.4057 and +0.4054 mV at slow, +0.6227 and -0.6165 mV at fast), half their sum at most 0.003 mV or 0.005 code. The sweep now reads the straight state only and gives both of dac_cal's passes its null, and the reading's filter replay runs the straight instance only. The offset that chopping removes is measured in the model bench's mismatch samples.
 
 Two ways to read the filter more cheaply were tried and dropped. The replay of the filter alone does not stand in for the whole circuit: from the same records its reading missed the whole circuit's by +1.19, +0.03 and -0.24 code at slow, typical and fast with the trapezoid drivers, and by +0.95, -0.30 and -0.62 code with the recorded driver waveforms themselves, 401 points a period. Nor does the reading settle early enough to be extrapolated: from the replay's state it moved by up to 0.6 mV within the first 6 ns and then decayed with a time constant near 10 ns, still 0.01 mV a nanosecond at 30 ns, and an Aitken extrapolation from three period means up to 20 ns missed the 30 ns value by 0.07 to 0.22 mV (the straight decks of that CI run, run again from t = 0 in scratch copies).
+
+The reading from the drivers' own waveforms
+-------------------------------------------
+
+The misses of the filter-only replay above came from its drivers, not from the filter. We ran the typical detector deck of the CI run on 0e014d8 (code 169, 30 ns at reltol 1e-4) again in a scratch folder with drv_a and drv_b saved. A replay of the filter and comparator alone, fed that deck's own driver waveforms (every solver point) from 28 ns with the ladder at the deck's state there, read 0.9729 mV over 28 to 30 ns against 0.9733 mV in the whole circuit, and 0.9734 mV when started from 26 ns. The replays that missed were fed from the 2.75 ns preset runs at reltol 1e-3.
+
+The same deck shows why the reading needed 30 ns. The drivers' mean difference settles within about 9 ns of the continued start (1.053, 0.877, 0.833, 0.953 and 0.931 mV over the first periods, then 0.858 mV within 0.005 mV from the ninth period to the thirtieth), and so does the mean output (0.1441 mV from the ninth period on). The ladder does not: its reading fell by about 8 uV a nanosecond at 30 ns. Fed periods 12 to 14 of those drivers for 250 ns, the replay settled at 0.889 mV, so the 30 ns reading stood 0.084 mV (0.14 code) off its settled value at typical, more than the tenth of a code taken above. Trapezoids fitted to single periods of the same drivers read 1.06 to 1.13 mV, so the shape of the driver edges counts at the 0.2 mV level and the trapezoid replay serves only as the ladder's start.
+
+The whole-circuit deck now runs for 15 ns, and the bench fails if the drivers' mean difference over its last three periods moves by more than 0.02 mV from the three before. The filter alone then replays those last three periods for 90 ns, starting from the trapezoid replay's state, with each driver's record thinned to 0.5 mV (286 of 722 points at typical, which moved the settled reading by 4 uV). It must hold within 10 uV between its last two three-period means. In a replay from the deck's end state at typical the reading held within 1 uV from 75 ns.
+
+Run at each corner with `signoff sim` of the sfdr bench on the work tree that became this change (the figures in brackets are the CI run on 0e014d8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled reading (mV)
+     - Sweep null
+     - Output null
+     - Detector offset (ps)
+     - Applied code
+   * - typical
+     - 0.8935 (0.9733 at 30 ns)
+     - 167.50 (167.36)
+     - 166.70 (166.70)
+     - 0.165 (0.137)
+     - 167 (167)
+   * - slow
+     - -0.5775 (-0.4062)
+     - 173.16 (172.82)
+     - 171.73 (171.66)
+     - 0.241 (0.195)
+     - 173 (173)
+   * - fast
+     - 0.5482 (0.6038)
+     - 175.02 (174.93)
+     - 174.03 (174.08)
+     - 0.191 (0.163)
+     - 175 (175)
+
+The applied codes and sfdr (48.82, 46.46 and 49.49 dBc) did not move. The whole-circuit deck took 79 to 107 s and the reading replay 60 to 66 s in those runs, against 269 to 393 s for the 30 ns deck in the CI run on 0e014d8, and at slow and fast the deck ran twice, as it did there.
