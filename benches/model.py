@@ -5,6 +5,7 @@ import os
 import numpy as np
 
 import dacbench as bench
+from wimpel import dac_model
 from wimpel.model_inputs import duty_skew_ps, line, null_code, output_skew_ps, ripple, settling_time, swings
 from wimpel.skew import gain_mismatch
 from wimpel.waveform import WaveformError, mean_over_periods, read_wrdata
@@ -57,7 +58,46 @@ def skew_figures(corner, levels, presets):
         "output_null_code": output_null,
         "duty_null_code": duty_null,
         "null_offset_ps": (duty_null - output_null) * step,
-    }
+    }, output, duty
+
+
+# trim bit weights
+
+def bit_weights(corner):
+    """Delay that each trim bit alone adds to phase A's falling edge (ps), from delay_trim and its neighbours.
+
+    The clock buffer drives delay_trim as in the whole circuit, and ph_a
+    carries the multiplexer and its wires. Each bit is set alone, and its
+    weight is the move of ph_a's second falling edge from code 0 against the
+    untrimmed phase.
+    """
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{t{bit}}}" for bit in range(bench.TRIM_BITS))
+    runs = []
+    for code in (0, *(1 << bit for bit in range(bench.TRIM_BITS))):
+        runs += [*(f"alterparam t{bit} = {corner.vdd if code >> bit & 1 else 0}" for bit in range(bench.TRIM_BITS)),
+                 "reset", "run",
+                 f"meas tran trimmed_{code} when v(ph_a)={corner.vdd / 2:.4f} fall=2",
+                 f"meas tran untrimmed_{code} when v(ph_a_raw)={corner.vdd / 2:.4f} fall=2"]
+    body = "\n".join([
+        " ".join([".param", *(f"t{bit}=0" for bit in range(bench.TRIM_BITS))]),
+        "Vdd vdd 0 {vdd}", "Vpd pd 0 0", bench.clock_sources(), trims,
+        "Xclk vdd 0 pd clk_p clk_n ph_a_raw ph_b clock_buffer",
+        "Xtrim vdd 0 ph_a_raw ph_a trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 delay_trim",
+        "Xmux vdd 0 pd ph_a ph_b sa_p sa_n sb_p sb_n out_p out_n dump_p dump_n drv_a drv_b mux_core",
+        "Xdummy dump_p dump_n 0 dummy_load",
+        f"Rloadp out_p 0 {bench.LOAD_OHM}", f"Rloadn out_n 0 {bench.LOAD_OHM}",
+        # the phase wire and the retimer's clock pin, as on the top level
+        "XCWPHA ph_a 0 cparasitic c=15f", "XCWRA ph_a 0 cparasitic c=10f",
+        "XCWPHB ph_b 0 cparasitic c=25f",
+        ".tran 2p 2.2n 0 5p",
+        ".control", *runs, ".endc",
+    ])
+    found = bench.values(bench.ngspice(corner, "model_trim", body))
+    delays = {}
+    for code in (0, *(1 << bit for bit in range(bench.TRIM_BITS))):
+        trimmed, untrimmed = bench.need(found, f"trimmed_{code}", f"untrimmed_{code}")
+        delays[code] = (trimmed - untrimmed) * 1e12
+    return [delays[1 << bit] - delays[0] for bit in range(bench.TRIM_BITS)]
 
 
 # comparator offset
@@ -181,8 +221,26 @@ def filter_run(corner, duty):
     settle = settling_time(time, diff, SWAP, PERIOD, STROBE_PHASE, SETTLE_TOLERANCE)
     return {
         "filter_settle_ns": settle * 1e9,
+        # the single pole that settles the same step to the same tolerance
+        "filter_tau_ns": settle / np.log(abs(after - before) / SETTLE_TOLERANCE) * 1e9,
         "filter_ripple_mv": ripple(time, diff, stop - RIPPLE_PERIODS * PERIOD, stop, PERIOD) * 1e3,
         "detector_gain_mv_per_ps": (after - before) / (2 * skew) * 1e3,
+    }
+
+
+# the model
+
+def model_figures(corner, levels, output, duty, weights, detector, cmp_offset_mv):
+    """The real-number model's search and tone on this corner's transistor figures, and the parameters it took."""
+    parameters = dac_model.from_transistors(levels, output, duty, weights, detector, cmp_offset_mv)
+    found = dac_model.run(parameters, corner.folder / "model").figures
+    return {
+        "image_dbc": found["image_dbc"], "skew_ps": found["skew_ps"], "sfdr_dbc": found["sfdr_dbc"],
+        "trim_code": found["trim_code"], "clipped": found["clipped"],
+        "detector_offset_ps": found["detector_offset_ps"],
+        "s_out0_ps": parameters.s_out0, "a_out": parameters.a_out,
+        "s_duty0_ps": parameters.s_duty0, "a_duty": parameters.a_duty,
+        **{f"trim_bit{bit}_ps": weight for bit, weight in enumerate(weights)},
     }
 
 
@@ -203,16 +261,20 @@ def main():
         common_mode = corner.vdd * bench.DRIVER_DUTY
     else:
         presets = {code: bench.gate_preset(corner, code, final=True) for code in TRIM_CODES}
-        figures.update(skew_figures(corner, levels, presets))
+        found, output, duty = skew_figures(corner, levels, presets)
+        figures.update(found)
         common_mode = np.mean([preset.means[side] for preset in presets.values() for side in ("drive_a", "drive_b")])
     figures["cmp_offset_mv"] = comparator_offset(corner, common_mode)
     if not sample:
-        figures.update(filter_run(corner, common_mode / corner.vdd), **bench.gate_figures())
+        detector = filter_run(corner, common_mode / corner.vdd)
+        figures.update(detector, **bench.gate_figures())
+        figures.update(model_figures(corner, levels, output, duty, bit_weights(corner), detector,
+                                     figures["cmp_offset_mv"]))
     bench.emit(**figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, WaveformError, ValueError) as failure:
+    except (bench.BenchError, WaveformError, ValueError, dac_model.ModelError) as failure:
         raise SystemExit(f"model bench failed: {failure}")

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wimpel.dac_model import (ModelError, Parameters, binary_cells, compile_model, nominal_weights, parse_figures,
-                              read_record, run, write_parameters)
+from wimpel.dac_model import (ModelError, Parameters, binary_cells, compile_model, from_transistors, nominal_weights,
+                              parse_figures, read_record, run, trim_delay, write_parameters)
 from wimpel.spectrum import SAMPLES, hold_lines, ideal_tone, tone_codes
 from wimpel.waveform import WaveformError
 
@@ -214,3 +214,42 @@ def test_missing_parameter_stops_the_model(build, tmp_path):
 def test_skew_beyond_half_a_period_fails(build):
     with pytest.raises(ModelError):
         run(parameters(output_null=-3000), build)
+
+
+# parameters from the model bench's transistor figures
+
+LEVELS = {"a_high": 0.160, "a_low": -0.140, "b_high": 0.151, "b_low": -0.149}
+DETECTOR = {"detector_gain_mv_per_ps": 2.5, "filter_tau_ns": 12.0, "filter_ripple_mv": 0.25}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skew_lines_run_through_both_codes_in_trim_delay(order):
+    weights = nominal_weights(0.45)
+    weights[7] *= 1.1
+    output = dict([(64, -7.0), (192, 20.0)][::order])
+    duty = dict([(64, -9.0), (192, 24.0)][::order])
+    model = from_transistors(LEVELS, output, duty, weights, DETECTOR, 1.5)
+    for code in (64, 192):
+        assert model.s_out0 + model.a_out * trim_delay(weights, code) == pytest.approx(output[code])
+        assert model.s_duty0 + model.a_duty * trim_delay(weights, code) == pytest.approx(duty[code])
+    # codes 64 and 192 differ by bit 7 alone, so its weight alone sets the slope
+    assert model.a_out == pytest.approx(27.0 / weights[7])
+
+
+def test_cells_carry_each_sub_dacs_own_swing_and_offset():
+    model = from_transistors(LEVELS, {64: -7.0, 192: 20.0}, {64: -9.0, 192: 24.0}, nominal_weights(), DETECTOR, 1.5)
+    assert sum(model.u_a) == pytest.approx(0.150) and sum(model.u_b) == pytest.approx(0.150)
+    assert model.u_a[4] / model.u_a[0] == pytest.approx(16)
+    assert (model.offset_a, model.offset_b) == pytest.approx((0.010, 0.001))
+    assert model.tau_f == pytest.approx(12e-9) and model.ripple_mv == pytest.approx(0.125)
+    assert model.cmp_offset_mv == 1.5 and model.e_a == 0 and model.e_b == 0
+
+
+@pytest.mark.parametrize("output, duty, levels", [
+    ({64: 1.0}, {64: 1.0}, LEVELS),
+    ({64: 1.0, 192: 2.0}, {64: 1.0, 128: 2.0}, LEVELS),
+    ({64: 1.0, 192: 2.0}, {64: 1.0, 192: 2.0}, {**LEVELS, "a_high": -0.2}),
+])
+def test_from_transistors_refuses_what_it_cannot_use(output, duty, levels):
+    with pytest.raises(ValueError):
+        from_transistors(levels, output, duty, nominal_weights(), DETECTOR, 0.0)

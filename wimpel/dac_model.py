@@ -91,6 +91,44 @@ class Parameters:
         return [f"{name} {float(value)!r}" for name, value in flat.items()]
 
 
+def from_transistors(levels, output, duty, weights, detector, cmp_offset_mv):
+    """Model parameters from the model bench's transistor figures at one corner or sample.
+
+    levels holds the held DC levels a_high, a_low, b_high and b_low (V);
+    output and duty the output and driver-duty skews (ps) at two trim codes;
+    weights the eight trim bit weights (ps); detector the filter's gain
+    (detector_gain_mv_per_ps), single-pole time constant (filter_tau_ns) and
+    peak-to-peak ripple (filter_ripple_mv). Each sub-DAC's cells take their
+    binary and unary shares of its own swing, and each skew is the line in the
+    trim delay through its two codes. The residue is left at zero, and the
+    ripple sits at its peak at every strobe.
+    """
+    if sorted(output) != sorted(duty) or len(output) != 2:
+        raise ValueError("the output and duty skews need the same two trim codes")
+    low, high = sorted(output)
+    delay = {code: trim_delay(weights, code) for code in (low, high)}
+    if delay[high] == delay[low]:
+        raise ValueError(f"codes {low} and {high} have the same trim delay")
+
+    def skew_line(values):
+        slope = (values[high] - values[low]) / (delay[high] - delay[low])
+        return values[low] - slope * delay[low], slope
+
+    s_out0, a_out = skew_line(output)
+    s_duty0, a_duty = skew_line(duty)
+    cells, offsets = {}, {}
+    for side in ("a", "b"):
+        high_level, low_level = levels[f"{side}_high"], levels[f"{side}_low"]
+        if not high_level > low_level:
+            raise ValueError(f"sub-DAC {side.upper()} does not swing ({low_level} to {high_level})")
+        cells[side] = binary_cells((high_level - low_level) / 2 / (2 ** 7 - 1))
+        offsets[side] = (high_level + low_level) / 2
+    return Parameters(u_a=cells["a"], u_b=cells["b"], w=list(weights), s_out0=s_out0, a_out=a_out,
+                      s_duty0=s_duty0, a_duty=a_duty, g=detector["detector_gain_mv_per_ps"],
+                      tau_f=detector["filter_tau_ns"] * 1e-9, offset_a=offsets["a"], offset_b=offsets["b"],
+                      ripple_mv=detector["filter_ripple_mv"] / 2, ripple_phase=0.0, cmp_offset_mv=cmp_offset_mv)
+
+
 def write_parameters(path, parameters):
     Path(path).write_text("\n".join(parameters.lines()) + "\n")
 
