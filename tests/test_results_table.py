@@ -72,3 +72,9 @@ def test_margin_of_a_range_row_and_of_a_miss():
     assert results_table.margin(row, [("fast", 315, "schematic")]) == "15"
     assert results_table.margin({"max": 2e-3}, [("slow", 0.015, "schematic")]) == "-0.013"
     assert results_table.margin({"max": 2e-3}, []) == ""
+
+
+def test_a_model_figure_is_marked_model_and_a_transistor_figure_keeps_its_netlist():
+    assert results_table.source({"figure": "model.skew_ps"}, {"schematic"}) == "model"
+    assert results_table.source({"figure": "model.gain_mismatch_pct"}, {"schematic"}) == "schematic"
+    assert results_table.source({"figure": "sfdr.sfdr_dbc"}, {"layout", "schematic"}) == "layout, schematic"

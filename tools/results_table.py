@@ -8,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("typ", "slow", "fast")
+# figures that the real-number model prints, from the model bench's transistor figures
+MODEL_FIGURES = {"model.image_dbc", "model.skew_ps", "model.sfdr_dbc", "model.trim_code", "model.detector_offset_ps"}
 BEGIN = "<!-- results table: made by tools/results_table.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 
@@ -71,6 +73,13 @@ def margin(row, entries):
     return f"{-max(badness(row, entry[1]) for entry in entries):.4g}"
 
 
+def source(row, netlists):
+    """The Netlist column: model for a figure of the real-number model, else the netlists that signoff gave."""
+    if row.get("figure") in MODEL_FIGURES:
+        return "model"
+    return ", ".join(sorted(netlists))
+
+
 def status(row, entries):
     if not entries:
         return "not measured"
@@ -96,8 +105,9 @@ def table(pairs, run):
             state = status(row, entries)
             if row.get("stretch"):
                 state += " (stretch)"
+            netlist = source(row, netlists) if entries else ""
             lines.append(f"| {label} | {row['name']} | {limit_text(row)} | {' | '.join(cells)} | "
-                         f"{', '.join(sorted(netlists))} | {state} |")
+                         f"{netlist} | {state} |")
     lines += ["", "Margin of each measured row: the least distance of its figures from the nearer limit, in the row's unit, "
               "negative where a figure misses it.", "",
               "| Configuration | Row | Typical | Slow | Fast |", "|---|---|---|---|---|"]
