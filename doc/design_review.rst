@@ -30,11 +30,11 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - Each chopped pass must reach the raw skew plus or minus the comparator offset. With 64 steps of 0.5 ps a pass reached 16 ps against 20.7 ps needed at fast, so a pass clipped without notice.
      - serious
      - 7 search bits plus a half-step bit, each pass reaching at least 22 ps at the smallest step, comparator offset at most 10 mV, and a clipped flag.
-     - rtl test cases at the range ends (clipped); the skew row on the model waits for the model
+     - rtl test cases at the range ends (clipped); the skew row on the model at every corner (0.23, 0.15 and 0.02 ps in the CI run on 90b1475)
    * - Gain and skew images were added in quadrature, although both lie on the same line. At the plan's numbers they add to -41.7 dBc.
      - serious
      - Linear budget, unit sigma(I)/I at most 1.1 % and residual skew at most 1 ps. The model sums the images itself.
-     - image row on the model over 16 samples, not built yet; linearity bench shows the unit matching now
+     - the model sums the images in its record (-54.9, -55.9 and -58.3 dBc at the corners in the CI run on 90b1475); the image row over 16 samples waits for skew runs in the samples and stands in signoff/pending; linearity bench shows the unit matching now
    * - Two RC poles cannot give both 0.6 mV of ripple and 80 ns of settling, and both passes truncated the same way.
      - serious
      - A three-section ladder of rising impedance in duty_filter, and c1 + c2 + 1 applied in half steps.
@@ -62,7 +62,7 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - The skew row uses only the comparator offset, while the real search also sees the filter's settling error and ripple. 5 mV of unsettled filter at a deciding comparison gives about 2.3 ps.
      - moderate
      - The model bench will measure the filter's step response and ripple on transistors at each corner and apply both to the model's comparator input at every decision.
-     - model bench: filter_settle_ns and filter_ripple_mv at every corner from transistors; the model that applies them is not built yet
+     - model bench: filter_settle_ns, filter_tau_ns and filter_ripple_mv at every corner from transistors, which the model applies at every decision (skew row, CI run on 90b1475)
    * - (12) The detector's null sat about 3 ps of skew from the output's own image null at typical. Settling did not explain it, and a static run put the output's null at the detector's code.
      - serious
      - The cause was the spectrum measurement: resampling at 16 points a sample folded the switching edges into the image bin. The spectrum is now the exact Fourier series of the record (doc/notes/detector_offset.rst). With the retimers a new offset comes from the A/B residue difference, and stays open with the residue rows.
@@ -135,12 +135,12 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - stated in the README as an operating condition; the datasheet is not written yet
    * - (25) The CPU budget could not be met at its own rates: the wake decks alone were about 88 CPU minutes and the sfdr tones about 49.
      - serious
-     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back (335 CPU minutes on e5cdce8). Operating points that no longer fall back to gmin stepping (doc/notes/operating_point_start.rst), a preset run's last move left to the deck's own gate check, and one chop state of the detector at a corner then took CI to 248 CPU minutes on 13ff6f8. The budget is not met: the wake decks, tones, detector and crossover decks and power-down decks alone take about 133 CPU minutes at the circuit's own rates (README, Running it).
+     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back (335 CPU minutes on e5cdce8). Operating points that no longer fall back to gmin stepping (doc/notes/operating_point_start.rst), a preset run's last move left to the deck's own gate check, and one chop state of the detector at a corner then took CI to 248 CPU minutes on 13ff6f8. The detector reading from a replay of the filter fed the whole circuit's own drivers then halved the detector deck. The CI run on 90b1475 printed 175.6 CPU minutes, but decks that had not changed ran 1.4 to 1.6 times faster than on 0e014d8, so at that run's speed the tree would take about 260: the 180 minutes are met only at this speed of the machine (README, Running it).
      - the CPU line that .ci/run prints, recorded in the README with the minutes of each bench
    * - (26) A model trim that is a straight line through two codes cannot see a wrong bit weight.
      - serious
      - The model takes the eight bit weights of delay_trim from a block bench at its corner.
-     - the model is not built yet, and stands in signoff/pending with the delay_trim fault
+     - the model bench's block bench of delay_trim gives the eight weights at every corner, and the planted fault with bit 5 at 64 units fails the skew row there (2.32 to 3.17 ps, code 159, CI run on 90b1475)
    * - (27) A tolerance of 1 mV on each gate mean allows 2 mV between them, about 0.33 ps of skew at slow.
      - serious
      - The two gate means may also differ by at most 0.3 mV.
@@ -160,7 +160,7 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
    * - (31) The full search on transistors takes about 200 CPU minutes a corner and cannot finish in a working session.
      - moderate
      - The search is judged on the model; `make calibration` stays a target with its last attempt recorded.
-     - the model, not built yet; the README records the last attempt
+     - the model's search at every corner (skew row, CI run on 90b1475); the README records the last full-search attempt
    * - (32) Under the kit's PSP cards a device with ng fingers has less gate capacitance than the same fingers as separate devices (98 against 136 fF for a 100u switch), so an ng merge of the extraction moved the gate edges 24 ps.
      - moderate
      - tools/merge_fingers.py writes each extracted device as m copies of its drawn finger (43 devices for 299 fingers), and every configuration simulates that netlist through the cell's extracted key.

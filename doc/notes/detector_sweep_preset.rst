@@ -83,4 +83,4 @@ Run at each corner with `signoff sim` of the sfdr bench on the work tree that be
      - 0.191 (0.163)
      - 175 (175)
 
-The applied codes and sfdr (48.82, 46.46 and 49.49 dBc) did not move. The whole-circuit deck took 79 to 107 s and the reading replay 60 to 66 s in those runs, against 269 to 393 s for the 30 ns deck in the CI run on 0e014d8, and at slow and fast the deck ran twice, as it did there.
+The applied codes and sfdr (48.82, 46.46 and 49.49 dBc) did not move. The whole-circuit deck took 79 to 106 s and the reading replay 60 to 65 s in those runs, against 269 to 393 s for the 30 ns deck in the CI run on 0e014d8, and at slow and fast the deck ran twice, as it did there.

@@ -39,11 +39,11 @@ The clock must run whenever pd is low. If it stops for a microsecond or more wit
 
 ## Results
 
-Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit 13ff6f8, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). No figure is from the real-number model, which is not built. That run ended SIGNOFF OPEN for both configurations, with both planted faults caught. Against the run on abbb473, 20 of the 96 figures of its values file moved: the detector offsets by up to 0.0022 ps (0.1377, 0.1944 and 0.1604 ps before), because the sweep now reads one chop state of the detector (see below); residue_diff at typical and slow by 0.000026 and 0.000053 (0.002291 and 0.007481 before), because the crossover decks started from other gate shifts; and the rest by less than 0.1 % of their value, from the changed preset runs and operating points (see Running it).
+Every figure in the table comes from one `.ci/run` in a fresh clone with an empty HOME, on commit 90b1475, run on 2026-12-21 on this machine's 8 cores. Typical is tt, 1.20 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case passives; fast is ff, 1.32 V, 85 C with best-case passives. A row with samples gives the worst of its 16 mismatch samples at typical. Every whole-circuit bench simulates the extracted mux_core (merged as above) with the other blocks from their schematics, which signoff's Netlist column calls schematic, since it marks a figure extracted only when every cell in it is. The linearity bench (inl, dnl) holds only bias_gen and the sub-DACs, and the mux_core rows are on its extraction alone (layout). The skew and model_sfdr_typ rows are figures of the real-number model (Netlist column model), whose parameters come from the model bench's transistor runs at the same corner (see Real-number model). That run ended SIGNOFF OPEN for both configurations, with all three planted faults caught. Against the run on 13ff6f8, which the table carried before, only the detector offsets moved (0.1367, 0.1949 and 0.1625 ps before), because the detector reading is now the filter's settled output (see below); the model rows are new.
 
 <!-- results table: made by tools/results_table.py, do not edit by hand -->
 
-Figures from `.ci/run` on commit 13ff6f8, in a fresh clone with an empty HOME, on 2026-12-21.
+Figures from `.ci/run` on commit 90b1475, in a fresh clone with an empty HOME, on 2026-12-21.
 
 | Configuration | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,11 +54,11 @@ Figures from `.ci/run` on commit 13ff6f8, in a fresh clone with an empty HOME, o
 | wimpel_dac | powerdown_current | at most 5 uA |  |  | 4.744 | schematic | met |
 | wimpel_dac | wake | at most 1 LSB | 0.1784 | 0.2898 | 0.02957 | schematic | met |
 | wimpel_dac | power | at most 45 mW | 24.15 |  |  | schematic | met |
-| wimpel_dac | skew | at most 1.5 ps |  |  |  |  | not measured |
+| wimpel_dac | skew | at most 1.5 ps | 0.2288 | 0.1547 | 0.01735 | model | met |
 | wimpel_dac | function_typ | at least 40 dBc | 50.67 |  |  | schematic | met |
 | wimpel_dac | fullscale | 270 to 330 mV | 302.2 | 286.1 | 315.3 | schematic | met |
 | wimpel_dac | sfdr_typ | at least 40 dBc | 48.82 |  |  | schematic | met |
-| wimpel_dac | model_sfdr_typ | at least 40 dBc |  |  |  |  | not measured (stretch) |
+| wimpel_dac | model_sfdr_typ | at least 40 dBc | 50.85 |  |  | model | met (stretch) |
 | wimpel_dac | logic_failures | at most 0 |  |  |  |  | not measured |
 | wimpel_dac | logic_checks | at least 100 |  |  |  |  | not measured |
 | wimpel_dac | logic_reset | at most 0 |  |  |  |  | not measured |
@@ -71,7 +71,7 @@ Figures from `.ci/run` on commit 13ff6f8, in a fresh clone with an empty HOME, o
 | wimpel_dac | crossover_margin | at least 0.15 V | 0.3512 | 0.2585 | 0.4507 | schematic | met |
 | wimpel_dac | gate_high | at most 1.45 V | 1.174 | 1.147 | 1.21 | schematic | met |
 | wimpel_dac | off_switch_share | at most 0.1 % | 0.0002528 | 0.0002591 | 0.001122 | schematic | met |
-| wimpel_dac | detector_offset | at most 0.5 ps | 0.1367 | 0.1949 | 0.1625 | schematic | met |
+| wimpel_dac | detector_offset | at most 0.5 ps | 0.1648 | 0.2407 | 0.1907 | schematic | met |
 | wimpel_dac | wake_pause | at most 1 LSB | 0.03031 | 0.1345 | 0.04318 | schematic | met |
 | wimpel_dac | wake_pause_gate_peak | at most 1.45 V | 1.101 | 1.071 | 1.153 | schematic | met |
 | wimpel_dac | wake_gate_peak | at most 1.45 V | 1.146 | 1.072 | 1.254 | schematic | met |
@@ -93,15 +93,17 @@ Margin of each measured row: the least distance of its figures from the nearer l
 | wimpel_dac | powerdown_current |  |  | 0.2564 |
 | wimpel_dac | wake | 0.8216 | 0.7102 | 0.9704 |
 | wimpel_dac | power | 20.85 |  |  |
+| wimpel_dac | skew | 1.271 | 1.345 | 1.483 |
 | wimpel_dac | function_typ | 10.67 |  |  |
 | wimpel_dac | fullscale | 27.79 | 16.09 | 14.7 |
 | wimpel_dac | sfdr_typ | 8.824 |  |  |
+| wimpel_dac | model_sfdr_typ | 10.85 |  |  |
 | wimpel_dac | sfdr_stretch | 2.824 |  |  |
 | wimpel_dac | sfdr_low_stretch | 4.669 |  |  |
 | wimpel_dac | crossover_margin | 0.2012 | 0.1085 | 0.3007 |
 | wimpel_dac | gate_high | 0.2755 | 0.3032 | 0.2403 |
 | wimpel_dac | off_switch_share | 0.09975 | 0.09974 | 0.09888 |
-| wimpel_dac | detector_offset | 0.3633 | 0.3051 | 0.3375 |
+| wimpel_dac | detector_offset | 0.3352 | 0.2593 | 0.3093 |
 | wimpel_dac | wake_pause | 0.9697 | 0.8655 | 0.9568 |
 | wimpel_dac | wake_pause_gate_peak | 0.349 | 0.3793 | 0.297 |
 | wimpel_dac | wake_gate_peak | 0.3043 | 0.3775 | 0.1962 |
@@ -115,21 +117,21 @@ Margin of each measured row: the least distance of its figures from the nearer l
 
 <!-- end of results table -->
 
-The model-side rows (image, skew, model_sfdr_typ and the goal model_agreement_db), the logic rows and the flow rows have no figure because the model, the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed.
+The image row has no figure because it is judged over the 16 mismatch samples, and a sample run of the model bench has no skew runs of its own yet, so it does not run the model. The logic rows and the flow rows have no figure because the logic bench and the flow are not built. They stand in `signoff/pending` with the rows that missed. The goal model_agreement_db, the model's sfdr at typical against the transistors', is 2.03 dB against its 3 dB bound.
 
-The sfdr bench takes its trim code from a short detector sweep on the whole circuit, with A at 127 and B at 0 as in a calibration at power-up, and runs the tone at that code. The sweep reads the detector in its straight chop state and applies the code that dac_cal's two chopped passes would commit for that null, an odd code within one code of it. At a corner there is no mismatch, and the swapped state read the mirror of the straight one within 0.005 code at every corner (run on e5cdce8), so its 30 ns deck is no longer run (doc/notes/detector_sweep_preset.rst); the offset that chopping removes is measured in the model bench's mismatch samples. The same static runs give the output's own skew at each code from their mean differential output, so the detector offset is the distance between the two nulls times the output's skew per code. The same run gives:
+The sfdr bench takes its trim code from a short detector sweep on the whole circuit, with A at 127 and B at 0 as in a calibration at power-up, and runs the tone at that code. The sweep reads the detector in its straight chop state and applies the code that dac_cal's two chopped passes would commit for that null, an odd code within one code of it. At a corner there is no mismatch, and the swapped state read the mirror of the straight one within 0.005 code at every corner (run on e5cdce8), so its deck is no longer run; the offset that chopping removes is measured in the model bench's mismatch samples. The reading is the settled output of the filter and comparator alone, fed for 90 ns with the last three periods of the drivers of a 15 ns whole-circuit deck. The drivers settle within about 9 ns and the ladder within some 80 ns, and the 30 ns whole-circuit reading used before stood up to 0.17 mV (0.35 code, at slow) off its settled value (doc/notes/detector_sweep_preset.rst). The same static runs give the output's own skew at each code from their mean differential output, so the detector offset is the distance between the two nulls times the output's skew per code. The same run gives:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Null of the detector sweep (code) | 167.36 | 172.82 | 174.93 |
+| Null of the detector sweep (code) | 167.50 | 173.16 | 175.02 |
 | Trim code applied | 167 | 173 | 175 |
-| Output's own null, from the static runs (code) | 166.70 | 171.66 | 174.08 |
+| Output's own null, from the static runs (code) | 166.70 | 171.73 | 174.03 |
 | Output skew a code (ps) | 0.208 | 0.169 | 0.193 |
 | Image at the applied code (dBc) | -54.6 | -55.7 | -58.8 |
 | SFDR of the tone's ideal 7-bit codes (dBc) | 50.9 | 50.9 | 50.9 |
 | Supply power during the tone (mW) | 24.2 | 19.8 | 29.2 |
 
-At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.37 and +0.28 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
+At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.41 and +0.31 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
 
 The crossover bench prints the overlap of each crossover, from the incoming gate rising through the switch threshold to the outgoing one falling through it, in ps:
 
@@ -142,18 +144,19 @@ The residue at switch-on came from the retimer's weak switch gate pull-up rather
 
 The fullscale bench prints the saturation margin of the unit current sources, Vds less the PSP model's saturation voltage, worst of the 22 cells: -21.8, -12.4 and -43.8 mV at typical, slow and fast. Every unit source sits below its saturation voltage, with about a fifth of its saturated output resistance (doc/notes/source_headroom.rst). No row holds this figure, so it is listed here. The power-down bench starts from the power-down operating point with nothing preset and averages the supply current from 200 to 300 ns, 2.99 uA for the analog blocks and 1.76 uA for the synthesised logic. There the StrongARM latch has resolved (0.00 and 1.32 V) and the retimer rails sit at 0.02 V. The wake bench's deck from the power-down steady state presets nothing either.
 
-The model bench also gives the transistor figures that the model will take:
+The model bench gives the transistor figures that the real-number model takes (see Real-number model):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Raw skew at mid code (ps) | -8.64 | -7.60 | -9.01 |
 | Trim step, output skew a code (ps) | 0.206 | 0.167 | 0.192 |
 | Static output null and driver-duty null (code) | 169.9, 168.6 | 173.5, 171.9 | 174.9, 175.5 |
+| Trim bit weights, bits 0 to 7 (ps of delay) | 0.49, 0.92, 1.85, 3.74, 7.50, 15.1, 30.4, 60.9 | 0.43, 0.90, 1.75, 3.60, 7.25, 14.5, 29.1, 57.5 | 0.42, 0.80, 1.61, 3.24, 6.45, 13.0, 25.8, 50.8 |
 | Comparator offset with no mismatch (mV) | -0.03 | 0.00 | 0.00 |
-| Filter settling (ns) and ripple (mV) | 62, 0.25 | 71, 0.13 | 52, 0.49 |
+| Filter settling (ns), its single-pole time constant (ns) and ripple (mV) | 62, 12.1, 0.25 | 71, 14.1, 0.13 | 52, 10.0, 0.49 |
 | Detector gain (mV/ps) | 2.48 | 2.31 | 2.67 |
 
-Its DC levels are operating points with the clock held, and its skew runs are the static runs that set each trim code's gate preset. A mismatch sample gives its DC levels and comparator offset only.
+Its DC levels are operating points with the clock held, and its skew runs are the static runs that set each trim code's gate preset. The bit weights come from a block bench of clock_buffer, delay_trim and mux_core, each bit set alone. A mismatch sample gives its DC levels and comparator offset only.
 
 The full search on transistors (`make calibration`, dac_cal in Icarus through d_cosim on the whole circuit) was last run at all three corners outside CI, on commit 74a2679, whose circuit differs from this one in its cascode generators and retimer drivers, and whose gate presets were the old ones. It was not run again on this circuit. None of the three runs finished its 1.46 us transient. Each stopped at the bench's 240-minute limit after about 196 CPU minutes. For an hour of that time the runs sat at the lowest priority behind the CI run named above and got almost no CPU. No full-search codes are recorded, so the sweep codes above stand alone. The limit is now 600 minutes.
 
@@ -161,11 +164,36 @@ The full search on transistors (`make calibration`, dac_cal in Icarus through d_
 
 The spectrum above is the sfdr_low run at typical of the CI run on abbb473, plotted by the plot step of `make tone` from that run's record.
 
+## Real-number model
+
+`model/wimpel_dac.sv` runs dac_cal itself, unmodified, against a model of the duty detector, then plays the sfdr bench's tone (128 samples, bin 57) at the code that the search committed and writes the differential output as a piecewise-linear record. `wimpel/dac_model.py` writes its parameters, runs it in Icarus and measures the record with the same spectrum code as the transistor tone, so the gain, skew and residue images add as they occur. The model bench measures every parameter on transistors at the same corner, as in the table above.
+
+| Part | Model | Parameter |
+|---|---|---|
+| Sub-DAC A, B | V(c) = offset + the sum of +u_j or -u_j over the 11 cells | each sub-DAC's held levels at codes 127 and 0, shared out as 1, 2, 4, 8 and 16 units |
+| Own-step residue | e (V(c_prev) - V(c)) exp(-t/tau) from switch-on | not measured by the model bench yet, so e = 0 |
+| Trim | d(n) = sum of w_i n_i over the eight bits of trim code n | the eight bit weights |
+| Multiplexer | A holds T/2 + s_out and B T/2 - s_out, with s_out = s_out0 + a_out d(n) | output skew of the static runs at codes 64 and 192 |
+| Detector | the filter output approaches G (s_duty + ripple) with one time constant, the sign of both set by chop; cmp is high where filter plus offset is above zero at a strobe | driver-duty skew of the same runs, the filter's gain and time constant from its chop-swap step, its ripple at the peak at every strobe, the StrongARM offset |
+
+The trim is modelled bit by bit, because a line through two codes cannot see a wrong bit weight. With bit 5 of the bank at 64 units instead of 32 (the planted fault `tests/faults/delay_trim_bit_weight.patch`) the model commits code 159 at every corner and leaves 2.32 to 3.17 ps of skew, and the skew row fails.
+
+Model against transistors, from the CI run on 90b1475 (model bench and sfdr bench):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| SFDR, model and transistors (dBc) | 50.85, 48.82 | 50.85, 46.46 | 50.85, 49.49 |
+| Image at the committed code, model and transistors (dBc) | -54.9, -54.6 | -55.9, -55.7 | -58.3, -58.8 |
+| Committed code, model and sweep | 169, 167 | 173, 173 | 175, 175 |
+| Detector offset, model and sweep (ps) | 0.26, 0.16 | 0.26, 0.24 | 0.12, 0.19 |
+
+The images agree within 0.6 dB. The model's SFDR is that of the ideal 7-bit codes at every corner (50.85 dBc), because its cells hold exact ratios and it has no residue and no edge shapes, so its largest spur is the codes' own. The transistors' largest spur is bin 43, the third harmonic of bin 57 folded, which the model does not make; at slow it sits 4.4 dB above the model's spur. At typical the model commits 169 where the sweep applies 167. The model's detector takes the null of the driver-duty line through codes 64 and 192 (168.6), while the sweep reads the filter itself, whose null is 167.5: the filter responds to the shape of the driver edges as well as to their mean (doc/notes/detector_sweep_preset.rst), which the model leaves out.
+
 ## Layout
 
 ![mux_core layout](doc/mux_core_layout.png)
 
-mux_core is 146 um by 126 um (18430 um2, signoff's area figure in the CI run on 13ff6f8), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core with its 299 fingers merged as m copies of the drawn finger into 43 devices, as many as the schematic has (doc/notes/merged_extraction.rst). The 1113 fF of wiring is from the pex of the CI run on 862b3ad. The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
+mux_core is 146 um by 126 um (18430 um2, signoff's area figure in the CI run on 90b1475), drawn by `layout/mux_core.py` with gdstk and pictured by `make layout-png`. The switches of each phase are interleaved about the vertical axis, the drivers and level shifters of A and B are mirrored, and the two coupling capacitors are the same 52 um square. signoff's drc, lvs and pex run on it in `signoff/mux_core.toml`, and every whole-circuit bench reads the extracted core with its 299 fingers merged as m copies of the drawn finger into 43 devices, as many as the schematic has (doc/notes/merged_extraction.rst). The 1113 fF of wiring is from the pex of the CI run on 862b3ad. The kit's own KLayout LVS deck, run by `make klayout-lvs` on 2026-12-20 on the same layout source, ends "Comparison mode: PASS (netlists match)" on the drawn core.
 
 ## Crossed corners
 
@@ -182,32 +210,30 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | `make sfdr-midcode` | The tone near 0.445 fs at mid trim code with no calibration |
 | `make klayout-lvs` | The kit's KLayout LVS on the drawn mux_core |
 
-`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 13ff6f8 took 2703 s (45 minutes) of wall time on 8 cores and 248 CPU minutes, the user and system time of `make test`, against 335 on e5cdce8 and 372 on 862b3ad. The run on 0e014d8, whose code changes since 13ff6f8 leave every deck as it was, took 2688 s and 252 CPU minutes, ended SIGNOFF OPEN for both configurations with both planted faults caught, and gave the same value for all 102 figures of its two values files. That is still over the 180 CPU minutes (aim 150) that a 2-core machine needs to finish inside the 120 minutes that CI allows. The ngspice time of each bench in the two runs, from `tools/deck_times.py` (the time between writing a deck and its log, which also counts any wait for a core; a deck run a second time after its gate means missed counts once), with the planted retimer fault, which runs the crossover bench again at every corner, on a line of its own:
+`.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 90b1475 took 1888 s (31 minutes) of wall time on 8 cores and 175.6 CPU minutes (10476.6 s user and 58.0 s system, the time of `make test`), ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 268 Python tests and 17342 RTL checks with no failure. The run on 0e014d8 had taken 252 CPU minutes, and the one on e5cdce8 335.
 
-| Bench | Minutes on e5cdce8 | Decks on 13ff6f8 | Minutes on 13ff6f8 |
-|---|---:|---:|---:|
-| sfdr | 80.2 | 45 | 47.5 |
-| wake_pause | 43.7 | 22 | 37.7 |
-| wake | 47.9 | 22 | 37.5 |
-| model | 48.1 | 97 | 29.3 |
-| crossover | 27.3 | 40 | 18.8 |
-| powerdown | 9.0 | 2 | 8.4 |
-| fullscale | 12.7 | 19 | 7.6 |
-| sfdr_low | 9.3 | 6 | 7.2 |
-| linearity | 2.3 | 16 | 2.3 |
-| gates | 0.7 | 3 | 0.6 |
-| all benches | 281.2 | 272 | 196.8 |
-| retimer fault (crossover again) | 29.9 | 40 | 18.7 |
+Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
-What took time off, from the first run to the second:
+| Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 |
+|---|---:|---:|---:|---:|
+| sfdr | 60.1 | 48 | 32.2 | 36.6 |
+| wake | 42.0 | 22 | 27.7 | 28.5 |
+| wake_pause | 38.0 | 22 | 24.9 | 25.6 |
+| model | 29.3 | 100 | 24.0 | 24.2 |
+| crossover | 28.0 | 40 | 12.3 | 18.2 |
+| fullscale | 10.3 | 19 | 5.4 | 6.2 |
+| powerdown | 8.1 | 2 | 5.8 | 5.8 |
+| sfdr_low | 8.2 | 6 | 5.1 | 5.2 |
+| linearity | 2.3 | 16 | 1.9 | 2.0 |
+| all benches | 226.4 | 275 | 139.2 | 152.4 |
+| retimer fault (crossover again) | 25.1 | 40 | 13.1 | 18.6 |
+| delay_trim fault (model at the corners) | | 36 | 8.1 | 8.1 |
 
-- Operating points. 249 operating points of the whole circuit had fallen back to gmin stepping (7 to 25 s each), among them every deck at slow, where Newton failed on the reference diode because the nodeset left the pins at 0 V. The nodeset now holds the pins, and the held clock state and a running deck's start are each solved once a bench; 103 fell back in the second run (doc/notes/operating_point_start.rst).
-- Preset runs. A run within 2 mV of vb hands its moved preset to the deck, whose own gate check stands, instead of a last run to show it landed: 92 preset runs instead of 117 (doc/notes/gate_preset.rst).
-- One chop state. At a corner the detector's two chop states read mirror images, so the sweep reads the straight one only (doc/notes/detector_sweep_preset.rst).
+The folder minutes add up to about the CPU line, so synthesis, layout, extraction and the tests take only a few minutes of it. The gap between the deck and folder minutes is mostly second runs: seven of the nine crossover decks at 1e-4 ran a second time, and seven of the retimer fault's nine, because their gate means sit up to a millivolt off presets found at 1e-3, and so did the detector deck at slow and fast.
 
-Tried and not kept: the wake decks at reltol 3e-3 (40 % faster, but the reference deck's gate means missed by millivolts, doc/notes/wake_tolerance.rst), the detector reading from a replay of the filter alone or extrapolated from a shorter deck (off by up to a code, doc/notes/detector_sweep_preset.rst), the detector deck continued from a preset run at its own reltol (it still ran twice at fast, doc/notes/gate_preset.rst), and the crossover decks started from a static run at 1e-4 (four second runs fewer, about 5 minutes, but it moved the fast residue across its limit, doc/notes/subdac_residue.rst).
+What took time off since e5cdce8: operating points that no longer fall back to gmin stepping, because the nodeset holds the pins and the held and running states are each solved once a bench (doc/notes/operating_point_start.rst); a preset run's last move left to the deck's own gate check (doc/notes/gate_preset.rst); one chop state of the detector at a corner; and the detector reading from a replay of the filter fed the whole circuit's own drivers, which halved the whole-circuit deck (doc/notes/detector_sweep_preset.rst). Tried and not kept: the wake decks at reltol 3e-3 (the reference deck's gate means missed by millivolts, doc/notes/wake_tolerance.rst), the detector deck continued from a preset run at its own reltol (it still ran twice at fast, doc/notes/gate_preset.rst), the crossover decks started from a static run at 1e-4 (it moved the fast residue across its limit, doc/notes/subdac_residue.rst), and ngspice's KLU solver. KLU took 7 to 15 % off the decks it was tried on with the same time points and figures, but it reports a singular matrix in operating points where a latch node floats (held_op at slow, the logic's power-down deck at fast), which the benches stop on, and it moved the trapezoid filter replay at fast past its drift check.
 
-What is left is mostly simulated time at the circuit's own rate. The whole circuit has 730 PSP devices, and ngspice spends 80 to 95 % of a deck loading them, 7 to 24 ms a load, so a running deck costs about 4 CPU seconds a simulated nanosecond at reltol 1e-3 with trtol 20, 6 for a tone at 1e-3 and 13 at 1e-4. In the run on 13ff6f8 the six wake decks, 200 ns after release each, took 67 minutes with their references, the three 72 ns tones and three 30 ns detector decks at 1e-4 took 36, the nine 6.5 ns crossover decks at 1e-4 took 11 and the fault's nine 11 more, and the two 300 ns power-down decks 8: about 133 minutes before any preset run, operating point, mismatch sample or second run. The crossover decks ran a second time in 14 of their 18 runs, because at 1e-4 their gate means sit up to a millivolt off presets found at 1e-3, and the detector deck in two of three; the deck times count only the second of each. The CI line less the deck times leaves about 30 minutes for synthesis, layout, extraction, the tests, the benches' own Python and those first runs.
+What is left is mostly simulated time at the circuit's own rate. The whole circuit has 730 PSP devices, and ngspice spends most of a deck in the PSP model's evaluation (55 % of a crossover deck in the model itself and 15 % more in its pow, log and exp calls, by `perf`). The six wake decks of 200 ns after release each, the three 72 ns tones and the power-down decks cannot be shortened by presets, and the crossover and detector decks at 1e-4 run twice wherever their gate means miss.
 
 The project needs these tools on the machine: `signoff`, ngspice 45 with the OSDI models of the kit, Icarus Verilog, Yosys with read_slang, KLayout's Python module for `make klayout-lvs`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are listed in `requirements.txt`, which `make tone`, `make test` and `.ci/run` install where missing.
 
