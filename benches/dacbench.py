@@ -340,9 +340,9 @@ def filter_state(corner, name, record, start, stop=REPLAY, chops=(False, True)):
     return nodes
 
 
-# A reading replay starts from the settled trapezoid replay, 0.1 mV or so from its
-# own state, and the ladder's slowest mode is about 10 ns: at typical it held
-# within 1 uV from 75 ns.
+# A reading replay starts from the settled trapezoid replay, about 0.1 mV from its
+# own state at typical, and the ladder's slowest mode is about 10 ns. Started
+# 0.27 mV off, it held within 1 uV from 75 ns.
 READING_REPLAY = 90e-9
 # driver points within 0.5 mV of the record: 286 of 722 over three periods, and
 # the reading within 5 uV of the unthinned replay's at typical

@@ -67,7 +67,8 @@ def bit_weights(corner):
     """Delay that each trim bit alone adds to phase A's falling edge (ps), from delay_trim and its neighbours.
 
     The clock buffer drives delay_trim as in the whole circuit, and ph_a
-    carries the multiplexer and its wires. Each bit is set alone, and its
+    carries the multiplexer and its wires. The retimer's own clock input (an
+    rppd into a 12 um inverter) is left out. Each bit is set alone, and its
     weight is the move of ph_a's second falling edge from code 0 against the
     untrimmed phase.
     """
@@ -86,7 +87,7 @@ def bit_weights(corner):
         "Xmux vdd 0 pd ph_a ph_b sa_p sa_n sb_p sb_n out_p out_n dump_p dump_n drv_a drv_b mux_core",
         "Xdummy dump_p dump_n 0 dummy_load",
         f"Rloadp out_p 0 {bench.LOAD_OHM}", f"Rloadn out_n 0 {bench.LOAD_OHM}",
-        # the phase wire and the retimer's clock pin, as on the top level
+        # the phase wires to the multiplexer and to the retimer, as on the top level
         "XCWPHA ph_a 0 cparasitic c=15f", "XCWRA ph_a 0 cparasitic c=10f",
         "XCWPHB ph_b 0 cparasitic c=25f",
         ".tran 2p 2.2n 0 5p",
