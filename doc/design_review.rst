@@ -135,7 +135,7 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - stated in the README as an operating condition; the datasheet is not written yet
    * - (25) The CPU budget could not be met at its own rates: the wake decks alone were about 88 CPU minutes and the sfdr tones about 49.
      - serious
-     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back (335 CPU minutes on e5cdce8). Operating points that no longer fall back to gmin stepping (doc/notes/operating_point_start.rst), a preset run's last move left to the deck's own gate check, and one chop state of the detector at a corner then took CI to 248 CPU minutes on 13ff6f8. The detector reading from a replay of the filter fed the whole circuit's own drivers then halved the detector deck. The CI run on 90b1475 printed 175.6 CPU minutes, but decks that had not changed ran 1.4 to 1.6 times faster than on 0e014d8, so at that run's speed the tree would take about 260: the 180 minutes are met only at this speed of the machine (README, Running it).
+     - mux_core's extraction merged as m copies of the drawn finger (finding 32), one tone a corner with the detector offset from the sweep's static runs, and the model bench's DC levels from operating points. The gate presets of finding 19 cost much of it back (335 CPU minutes on e5cdce8). Operating points that no longer fall back to gmin stepping (doc/notes/operating_point_start.rst), a preset run's last move left to the deck's own gate check, and one chop state of the detector at a corner then took CI to 248 CPU minutes on 13ff6f8. The detector reading from a replay of the filter fed the whole circuit's own drivers then halved the detector deck. The CI run on 90b1475 printed 175.6 CPU minutes, but decks that had not changed ran 1.4 to 1.6 times faster than on 0e014d8, so at that run's speed the tree would take about 260, and the run on 15139a9, with the same figures, printed 232.3: the 180 minutes are met only when the machine runs fast (README, Running it).
      - the CPU line that .ci/run prints, recorded in the README with the minutes of each bench
    * - (26) A model trim that is a straight line through two codes cannot see a wrong bit weight.
      - serious

@@ -212,22 +212,22 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 `.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 90b1475 took 1888 s (31 minutes) of wall time on 8 cores and 175.6 CPU minutes (10476.6 s user and 58.0 s system, the time of `make test`), ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 268 Python tests and 17342 RTL checks with no failure. The run on 0e014d8 had taken 252 CPU minutes, and the one on e5cdce8 335.
 
-Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
+Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
-| Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 |
-|---|---:|---:|---:|---:|
-| sfdr | 60.1 | 48 | 32.2 | 36.6 |
-| wake | 42.0 | 22 | 27.7 | 28.5 |
-| wake_pause | 38.0 | 22 | 24.9 | 25.6 |
-| model | 29.3 | 100 | 24.0 | 24.2 |
-| crossover | 28.0 | 40 | 12.3 | 18.2 |
-| fullscale | 10.3 | 19 | 5.4 | 6.2 |
-| powerdown | 8.1 | 2 | 5.8 | 5.8 |
-| sfdr_low | 8.2 | 6 | 5.1 | 5.2 |
-| linearity | 2.3 | 16 | 1.9 | 2.0 |
-| all benches | 226.4 | 275 | 139.2 | 152.4 |
-| retimer fault (crossover again) | 25.1 | 40 | 13.1 | 18.6 |
-| delay_trim fault (model at the corners) | | 36 | 8.1 | 8.1 |
+| Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 | Folder minutes on 15139a9 |
+|---|---:|---:|---:|---:|---:|
+| sfdr | 60.1 | 48 | 32.2 | 36.6 | 48.2 |
+| wake | 42.0 | 22 | 27.7 | 28.5 | 37.5 |
+| wake_pause | 38.0 | 22 | 24.9 | 25.6 | 32.0 |
+| model | 29.3 | 100 | 24.0 | 24.2 | 30.6 |
+| crossover | 28.0 | 40 | 12.3 | 18.2 | 23.2 |
+| fullscale | 10.3 | 19 | 5.4 | 6.2 | 8.4 |
+| powerdown | 8.1 | 2 | 5.8 | 5.8 | 7.8 |
+| sfdr_low | 8.2 | 6 | 5.1 | 5.2 | 7.0 |
+| linearity | 2.3 | 16 | 1.9 | 2.0 | 2.2 |
+| all benches | 226.4 | 275 | 139.2 | 152.4 | 196.9 |
+| retimer fault (crossover again) | 25.1 | 40 | 13.1 | 18.6 | 23.5 |
+| delay_trim fault (model at the corners) | | 36 | 8.1 | 8.1 | 10.7 |
 
 The folder minutes add up to about the CPU line, so synthesis, layout, extraction and the tests take only a few minutes of it. The gap between the deck and folder minutes is mostly second runs: seven of the nine crossover decks at 1e-4 ran a second time, and seven of the retimer fault's nine, because their gate means sit up to a millivolt off presets found at 1e-3, and so did the detector deck at slow and fast.
 
