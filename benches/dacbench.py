@@ -324,20 +324,24 @@ def filter_state(corner, name, record, start, stop=REPLAY, chops=(False, True)):
     if abs(after - before) > REPLAY_DRIFT:
         raise BenchError(f"{name}: the filter still moves by {abs(after - before) * 1e6:.1f} uV a period")
     state = read_raw_last(corner.folder / f"{name}.raw")
-    nodes = {}
-    for chop in chops:
-        instance = instances[chop][0]
-        nodes[chop] = {}
-        for key, value in state.items():
-            if key.startswith(f"v({instance}.") and "#" not in key:
-                nodes[chop]["v(xdut.xfilt." + key[len(instance) + 3:]] = value
-            elif key.startswith(f"v(xc{instance[1]}.") and "#" not in key:
-                nodes[chop]["v(xdut.xcmp." + key[len(instance) + 4:]] = value
-            elif key == f"v({instance}_p)":
-                nodes[chop]["v(xdut.lp_p)"] = value
-            elif key == f"v({instance}_n)":
-                nodes[chop]["v(xdut.lp_n)"] = value
-    return nodes
+    return {chop: renamed(state, replay_names(instances[chop][0])) for chop in chops}
+
+
+def replay_names(instance):
+    """(replay prefix, whole-circuit prefix) of the filter, comparator and ladder output nodes of a replay instance."""
+    return ((f"v({instance}.", "v(xdut.xfilt."), (f"v(xc{instance[1]}.", "v(xdut.xcmp."),
+            (f"v({instance}_p)", "v(xdut.lp_p)"), (f"v({instance}_n)", "v(xdut.lp_n)"))
+
+
+def renamed(nodes, prefixes):
+    """The nodes whose names start with the first of a pair of prefixes, under the second; branch currents left out."""
+    found = {}
+    for key, value in nodes.items():
+        for prefix, partner in prefixes:
+            if key.startswith(prefix) and "#" not in key:
+                found[partner + key[len(prefix):]] = value
+                break
+    return found
 
 
 # A reading replay starts from the settled trapezoid replay, about 0.1 mV from its
@@ -362,14 +366,7 @@ def filter_reading(corner, name, record, start, periods, nodes, stop=READING_REP
     sources = [f"Vdrv{side} drv_{side} 0 "
                + repeating_source(record.time, record[f"v(xdut.drv_{side})"], start, span, THINNING)
                for side in ("a", "b")]
-    presets = {}
-    for key, value in nodes.items():
-        if key.startswith("v(xdut.xfilt."):
-            presets["v(xs." + key[len("v(xdut.xfilt."):]] = value
-        elif key.startswith("v(xdut.xcmp."):
-            presets["v(xcs." + key[len("v(xdut.xcmp."):]] = value
-        elif key in ("v(xdut.lp_p)", "v(xdut.lp_n)"):
-            presets["v(xs_" + key[-2] + ")"] = value
+    presets = renamed(nodes, [(circuit, replay) for replay, circuit in replay_names("xs")])
     if not any(key.startswith("v(xs.mid") for key in presets):
         raise BenchError(f"{name}: no ladder state to start from")
     before, after = stop - 2 * span, stop - span

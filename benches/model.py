@@ -73,8 +73,9 @@ def bit_weights(corner):
     untrimmed phase.
     """
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {{t{bit}}}" for bit in range(bench.TRIM_BITS))
+    codes = (0, *(1 << bit for bit in range(bench.TRIM_BITS)))
     runs = []
-    for code in (0, *(1 << bit for bit in range(bench.TRIM_BITS))):
+    for code in codes:
         runs += [*(f"alterparam t{bit} = {corner.vdd if code >> bit & 1 else 0}" for bit in range(bench.TRIM_BITS)),
                  "reset", "run",
                  f"meas tran trimmed_{code} when v(ph_a)={corner.vdd / 2:.4f} fall=2",
@@ -95,7 +96,7 @@ def bit_weights(corner):
     ])
     found = bench.values(bench.ngspice(corner, "model_trim", body))
     delays = {}
-    for code in (0, *(1 << bit for bit in range(bench.TRIM_BITS))):
+    for code in codes:
         trimmed, untrimmed = bench.need(found, f"trimmed_{code}", f"untrimmed_{code}")
         delays[code] = (trimmed - untrimmed) * 1e12
     return [delays[1 << bit] - delays[0] for bit in range(bench.TRIM_BITS)]

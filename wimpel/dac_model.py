@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model_inputs
 from .spectrum import RATE, SAMPLES, Spectrum, measure_tone
-from .waveform import WaveformError
+from .waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "wimpel_dac.sv", ROOT / "rtl" / "dac_cal.sv")
@@ -110,12 +111,8 @@ def from_transistors(levels, output, duty, weights, detector, cmp_offset_mv):
     if delay[high] == delay[low]:
         raise ValueError(f"codes {low} and {high} have the same trim delay")
 
-    def skew_line(values):
-        slope = (values[high] - values[low]) / (delay[high] - delay[low])
-        return values[low] - slope * delay[low], slope
-
-    s_out0, a_out = skew_line(output)
-    s_duty0, a_duty = skew_line(duty)
+    a_out, s_out0 = model_inputs.line(delay[low], output[low], delay[high], output[high])
+    a_duty, s_duty0 = model_inputs.line(delay[low], duty[low], delay[high], duty[high])
     cells, offsets = {}, {}
     for side in ("a", "b"):
         high_level, low_level = levels[f"{side}_high"], levels[f"{side}_low"]
@@ -176,30 +173,15 @@ def parse_figures(text, names=PRINTED):
 
 def read_record(path):
     """Time and value of a piecewise-linear record of `time value` lines, strictly increasing in time."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        tokens = line.split()
-        if len(tokens) != 2:
-            raise WaveformError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
-        try:
-            row = [float(token) for token in tokens]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two points")
-    time, value = np.array(rows).T
+    record = read_wrdata(path, vectors=1, singlescale=True)
+    if record.names != ["v0"]:
+        raise WaveformError(f"{path}: a header line, where the record has none")
+    time, value = record.time, record.values[0]
     # The spectrum would drop a repeated time point and lose its step.
     if np.any(np.diff(time) <= 0):
         where = int(np.argmax(np.diff(time) <= 0)) + 2
         raise WaveformError(f"{path}:{where}: time does not increase")
     return time, value
-
 
 @dataclass
 class ModelRun:
