@@ -28,11 +28,11 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | retimer | One C2MOS flip-flop and switch driver a sub-DAC cell (10u pull-down and 12u pull-up on a unary switch gate), clocked by the sub-DAC's phase after the trim. Its supply is switched off in power-down. |
 | subdac | 11 PMOS cells (four binary, seven unary of 16 units), 47.2 uA a unit, each cell its own instance. |
 | clock_buffer | Gates the differential clock with pd at the first gate and makes both phases in matched chains. Phase B passes a copy of delay_trim fixed at mid code. |
-| delay_trim | Delays only the falling edge of phase A by a bank of 255 half-step MOS capacitor units (0.36 to 0.46 ps of skew a full step over corners, from the clock_delay block bench). |
+| delay_trim | Delays only the falling edge of phase A by a bank of 255 half-step MOS capacitor units. Bit 0, one unit, adds 0.42 to 0.49 ps of delay over corners, and one trim code moves the output skew by 0.17 to 0.21 ps (model bench, CI run on 90b1475). |
 | mux_core | Tri-state drivers, 4 pF coupling capacitors, an rhigh divider on a switch replica for vb, and eight 100u/0.13u triode switches. In power-down the driver outputs are held at vb. |
 | dummy_load | Two 25 ohm rppd resistors. |
 | duty_filter | Transmission-gate chopper at the drivers and a three-section rppd/cap_cmim ladder on each side. |
-| strongarm | StrongARM comparator with a NOR set-reset latch, 2 mV of offset sigma. |
+| strongarm | StrongARM comparator with a NOR set-reset latch. Over the 16 mismatch samples of the model bench its offset is 3.5 mV sigma and 7.4 mV at most (CI run on 90b1475), inside the 10 mV that each search pass allows for. |
 | dac_cal (RTL) | Two chopped 7-bit SAR passes on trim[7:1], c1 + c2 + 1 on trim[7:0], a result register, abort on pd or start, a clipped flag and a gated clock. |
 
 The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast (a run outside CI for the third round of the design review, finding 24 of doc/design_review.rst), against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
@@ -133,7 +133,7 @@ The sfdr bench takes its trim code from a short detector sweep on the whole circ
 
 At every corner the largest spur is bin 43 rather than the image. Every bench that presets the multiplexer gates starts each gate from its own running state at the bench's corner and trim code, prints both gate means against vb, and fails beyond 1 mV or with more than 0.3 mV between them (doc/notes/gate_preset.rst). The worst gate means of the sfdr bench were +0.41 and +0.31 mV at typical, +0.15 and +0.09 mV at slow and +0.71 and +0.57 mV at fast. The old presets had left the gates 14.5 mV apart at slow, which was the 3.1 ps detector offset and the 0.2 dB margin of the earlier sfdr figure there. vb is preset at its running level, which at fast is 0.1 V under its power-down level (doc/notes/vb_running_level.rst).
 
-The crossover bench prints the overlap of each crossover, from the incoming gate rising through the switch threshold to the outgoing one falling through it, in ps:
+The crossover bench prints the overlap of each crossover, from the incoming gate rising through the switch threshold to the outgoing one falling through it, in ps (CI run on 90b1475):
 
 | Crossover, trim code | Typical | Slow | Fast |
 |---|---|---|---|
@@ -142,9 +142,9 @@ The crossover bench prints the overlap of each crossover, from the incoming gate
 
 The residue at switch-on came from the retimer's weak switch gate pull-up rather than from the sub-DAC node, and stronger drivers took it to the figures in the table (doc/notes/subdac_residue.rst). It still misses at typical and slow, with three recorded attempts in doc/attempts.
 
-The fullscale bench prints the saturation margin of the unit current sources, Vds less the PSP model's saturation voltage, worst of the 22 cells: -21.8, -12.4 and -43.8 mV at typical, slow and fast. Every unit source sits below its saturation voltage, with about a fifth of its saturated output resistance (doc/notes/source_headroom.rst). No row holds this figure, so it is listed here. The power-down bench starts from the power-down operating point with nothing preset and averages the supply current from 200 to 300 ns, 2.99 uA for the analog blocks and 1.76 uA for the synthesised logic. There the StrongARM latch has resolved (0.00 and 1.32 V) and the retimer rails sit at 0.02 V. The wake bench's deck from the power-down steady state presets nothing either.
+In the same run, the fullscale bench prints the saturation margin of the unit current sources, Vds less the PSP model's saturation voltage, worst of the 22 cells: -21.8, -12.4 and -43.8 mV at typical, slow and fast. Every unit source sits below its saturation voltage, with about a fifth of its saturated output resistance (doc/notes/source_headroom.rst). No row holds this figure, so it is listed here. The power-down bench starts from the power-down operating point with nothing preset and averages the supply current from 200 to 300 ns, 2.99 uA for the analog blocks and 1.76 uA for the synthesised logic. There the StrongARM latch has resolved (0.00 and 1.32 V) and the retimer rails sit at 0.02 V. The wake bench's deck from the power-down steady state presets nothing either.
 
-The model bench gives the transistor figures that the real-number model takes (see Real-number model):
+The model bench of the same run gives the transistor figures that the real-number model takes (see Real-number model):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -212,7 +212,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 `.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 90b1475 took 1888 s (31 minutes) of wall time on 8 cores and 175.6 CPU minutes (10476.6 s user and 58.0 s system, the time of `make test`), ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 268 Python tests and 17342 RTL checks with no failure. The run on 0e014d8 had taken 252 CPU minutes, and the one on e5cdce8 335.
 
-Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
+Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The run on 91f1711, whose code changes since 15139a9 leave every deck and figure as it was, gave the same values again and took 2394 s and 240.7 CPU minutes (14362.7 s user and 79.2 s system), with that wake deck at 710 s. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
 | Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 | Folder minutes on 15139a9 |
 |---|---:|---:|---:|---:|---:|
