@@ -1,6 +1,6 @@
 # wimpel-dac
 
-wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on sg13_lv devices and one supply of 1.08 to 1.32 V (-20 to 85 C). Two PMOS current-steering sub-DACs run at 1 GS/s each on opposite phases of a 1 GHz bench clock. Each sub-DAC takes its code from a retimer clocked by its own phase, so the code changes only after its multiplexer switch has turned off. A triode NMOS multiplexer puts the sub-DAC that has settled on the output for 500 ps while the other one takes its new code and dumps its switching transient into a matched rppd dummy load. The multiplexer gates are driven through capacitive level shifters, and a chopped duty detector with a successive-approximation search trims the falling edge of phase A so that both sub-DACs hold the output for the same time.
+wimpel-dac is a 7-bit, 2 GS/s transmit DAC for the IHP SG13G2 process, built on sg13_lv devices and one supply of 1.08 to 1.32 V (-20 to 85 C). Two PMOS current-steering sub-DACs run at 1 GS/s each on opposite phases of a complementary 1 GHz clock. Each sub-DAC takes its code from a retimer clocked by its own phase, so the code changes only after its multiplexer switch has turned off. A triode NMOS multiplexer puts the sub-DAC that has settled on the output for 500 ps while the other one takes its new code and dumps its switching transient into a matched rppd dummy load. The multiplexer gates are driven through capacitive level shifters, and a chopped duty detector with a successive-approximation search trims the falling edge of phase A so that both sub-DACs hold the output for the same time.
 
 ```
   iref  pd                                        trim[7:0]   chop  cmp_clk    cmp
@@ -35,7 +35,41 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | strongarm | StrongARM comparator with a NOR set-reset latch. Over the 16 mismatch samples of the model bench its offset is 3.5 mV sigma and 7.4 mV at most (CI run on 90b1475), inside the 10 mV that each search pass allows for. |
 | dac_cal (RTL) | Two chopped 7-bit SAR passes on trim[7:1], c1 + c2 + 1 on trim[7:0], a result register, abort on pd or start, a clipped flag and a gated clock. |
 
+## Interface
+
+`wimpel_dac` in `cells/wimpel_dac.spice` is the analog top cell. dac_cal sits beside it, drives trim, chop and cmp_clk, and reads cmp. Logic pins swing from vss to vdd. The figures in this section come from the CI run on 90b1475.
+
+| Pin | Direction | Level | Timing |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | |
+| iref | input | 50 uA into the pin, taken by an NMOS diode to vss | dumped to vss while pd is high |
+| pd | input | logic, high for power-down | held high until the clock runs |
+| clk_p, clk_n | input | complementary clock, full swing | 1 GHz. clk_p high for 47.3 to 52.5 % of the period at typical, 47.7 to 51.9 % at slow and 47.5 to 52.3 % at fast. |
+| a10 to a0 | input | logic. a0 to a3 switch binary cells of 1, 2, 4 and 8 units, a4 to a10 unary cells of 16 units in thermometer code, filled from a4 up. A high bit steers its cell to out_p. | Changed 25 ps after clk_p falls, within 298.1, 307.6 and 208.1 ps (data_margin at typical, slow and fast) either way. On the output while clk_p is next high. |
+| b10 to b0 | input | as a10 to a0 | Changed 25 ps after clk_p rises, within the same margins. On the output while clk_n is next high. |
+| trim7 to trim0 | input | logic, from dac_cal | static outside a search |
+| chop | input | logic, from dac_cal | high swaps the drivers at the duty filter's input, for the second search pass |
+| cmp_clk | input | logic, from dac_cal | the comparator decides on the rising edge |
+| cmp | output | logic, to dac_cal | the decision, held by the latch until the next strobe |
+| out_p, out_n | output | current into 25 ohm to vss on each side. Code c gives c units to out_p and 127 - c to out_n, 47.2 uA a unit. | A's code while clk_p is high, B's while clk_n is high, each after the clock path's delay |
+
+### Data
+
+The two buses share one 2 GS/s sample stream. In each clock period A's code reaches the output first, while clk_p is high, and B's second, while clk_n is high, so a10 to a0 carry the even samples and b10 to b0 the odd ones. Each retimer takes its code on the falling edge of its own phase, which follows the clock edge by the delay of clock_buffer, delay_trim (longer at higher trim codes) and the retimer's own clock input. A code that changes while a retimer takes it is lost or split between cells, and that sample comes out wrong.
+
+The benches change A's code 25 ps after clk_p falls and B's 25 ps after clk_p rises, with 30 ps edges through 100 ohm, and a retimer takes the code on the phase edge that follows the same clock edge. The data_margin row gives the room on either side of this instant. It is the least time, over both sub-DACs and trim codes 0, 128 and 255, from the end of a data edge to the start of the next capture, or from the end of a capture to the next data edge. The row times a capture on the retimer's clock (ckd falling to ckb rising), so the master latch's setup time comes out of the late side. A register clocked on the rising edge of clk_n changes A's code its clock-to-pin delay after clk_p falls, so that delay, less the benches' 25 ps, comes out of the late side too.
+
+### Clock
+
+clk_p and clk_n must be a full-swing complementary clock at 1 GHz, because the first stage of clock_buffer is a logic gate. The benches drive both through 50 ohm with 40 ps edges, with clk_p high for 49 % of the period.
+
 The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast (a run outside CI for the third round of the design review, finding 24 of doc/design_review.rst), against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
+
+The trim delays only the falling edge of phase A, so it takes up only a clk_p duty cycle near 50 %. With the benches' 49 % clock and the trim at mid code, A holds the output for less than half the period by the raw skew at mid code, and each trim code moves that skew by the output skew a code (both in the model bench's table under Results). A search pass that ends at its first or last code raises clipped, so dac_cal finds a null only between trim codes 2 and 254, within 126 codes of mid code. The trim therefore takes up a raw skew at mid code of up to 26.0, 21.0 and 24.2 ps either way at typical, slow and fast. Against the benches' clock that leaves room for A to hold the output 17.3, 13.4 and 15.2 ps less, or 34.6, 28.6 and 33.2 ps more. A percent of duty moves the falling edge of clk_p by 10 ps. The duty ranges in the pin table count all of it as output skew, and where less of it reaches the output they are wider. A clock of 47.7 to 51.9 % serves every corner, which puts the crossing where clk_p falls between 23 ps before and 19 ps after the middle of the period.
+
+A comparator offset moves the null of each pass by the offset over the detector gain, about 0.4 ps a mV, and takes that much from each end of the range. The worst offset of the mismatch samples at typical takes 3.0 ps, or 0.3 % of duty.
+
+Outside this range the null lies beyond the trim codes, and dac_cal raises clipped. The skew left then grows by one trim step for every code that the null lies beyond the end, so the skew row (1.5 ps) is not met 7 to 9 codes out. In the real-number model 1 ps of skew alone puts the image near 0.45 fs at -51.1 dBc, 6 dB higher for each doubling, so skew alone takes the image to -40 dBc, and the sfdr row is not met, at about 3.6 ps, 17 to 21 codes out.
 
 ## Results
 
