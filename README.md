@@ -37,7 +37,7 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 
 ## Interface
 
-`wimpel_dac` in `cells/wimpel_dac.spice` is the analog top cell. dac_cal sits beside it, drives trim, chop and cmp_clk, and reads cmp. Logic pins swing from vss to vdd. The figures in this section come from the CI run on 90b1475.
+`wimpel_dac` in `cells/wimpel_dac.spice` is the analog top cell. dac_cal sits beside it, drives trim, chop and cmp_clk, and reads cmp. Logic pins swing from vss to vdd. Unless named otherwise, the figures in this section come from the CI run on 90b1475.
 
 | Pin | Direction | Level | Timing |
 |---|---|---|---|
@@ -51,7 +51,7 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | chop | input | logic, from dac_cal | high swaps the drivers at the duty filter's input, for the second search pass |
 | cmp_clk | input | logic, from dac_cal | the comparator decides on the rising edge |
 | cmp | output | logic, to dac_cal | the decision, held by the latch until the next strobe |
-| out_p, out_n | output | current into 25 ohm to vss on each side. Code c gives c units to out_p and 127 - c to out_n, 47.2 uA a unit. | A's code while clk_p is high, B's while clk_n is high, each after the clock path's delay |
+| out_p, out_n | output | current into a 25 ohm load to vss on each side. Code c gives c units to out_p and 127 - c to out_n, 47.2 uA a unit. | A's code while clk_p is high, B's while clk_n is high, each after the clock path's delay |
 
 ### Data
 
@@ -65,11 +65,11 @@ clk_p and clk_n must be a full-swing complementary clock at 1 GHz, because the f
 
 The clock must run whenever pd is low. If it stops for a microsecond or more with pd low, each multiplexer gate relaxes to vb and the first high phase after the restart reaches about 1.9 V at fast (a run outside CI for the third round of the design review, finding 24 of doc/design_review.rst), against the 1.45 V oxide limit, so the power-up sequence holds pd high until the clock runs.
 
-The trim delays only the falling edge of phase A, so it takes up only a clk_p duty cycle near 50 %. With the benches' 49 % clock and the trim at mid code, A holds the output for less than half the period by the raw skew at mid code, and each trim code moves that skew by the output skew a code (both in the model bench's table under Results). A search pass that ends at its first or last code raises clipped, so dac_cal finds a null only between trim codes 2 and 254, within 126 codes of mid code. The trim therefore takes up a raw skew at mid code of up to 26.0, 21.0 and 24.2 ps either way at typical, slow and fast. Against the benches' clock that leaves room for A to hold the output 17.3, 13.4 and 15.2 ps less, or 34.6, 28.6 and 33.2 ps more. A percent of duty moves the falling edge of clk_p by 10 ps. The duty ranges in the pin table count all of it as output skew, and where less of it reaches the output they are wider. A clock of 47.7 to 51.9 % serves every corner, which puts the crossing where clk_p falls between 23 ps before and 19 ps after the middle of the period.
+The trim delays only the falling edge of phase A, so it takes up only a clk_p duty cycle near 50 %. With the benches' 49 % clock and the trim at mid code, A holds the output for less than half the period by the raw skew at mid code, and each trim code moves that skew by the output skew a code (both in the model bench's table under Results). A search pass that ends at its first or last code raises clipped, so dac_cal finds a null only between trim codes 2 and 254, within 126 codes of mid code. The trim therefore takes up a raw skew at mid code of up to 26.0, 21.1 and 24.2 ps either way at typical, slow and fast. Against the benches' clock that leaves room for A to hold the output 17.3, 13.5 and 15.2 ps less, or 34.6, 28.7 and 33.2 ps more. A percent of duty moves the falling edge of clk_p by 10 ps. The duty ranges in the pin table count all of it as output skew, and where less of it reaches the output they are wider. A clock of 47.7 to 51.9 % serves every corner, which puts the crossing where clk_p falls between 23 ps before and 19 ps after the middle of the period.
 
 A comparator offset moves the null of each pass by the offset over the detector gain, about 0.4 ps a mV, and takes that much from each end of the range. The worst offset of the mismatch samples at typical takes 3.0 ps, or 0.3 % of duty.
 
-Outside this range the null lies beyond the trim codes, and dac_cal raises clipped. The skew left then grows by one trim step for every code that the null lies beyond the end, so the skew row (1.5 ps) is not met 7 to 9 codes out. In the real-number model 1 ps of skew alone puts the image near 0.45 fs at -51.1 dBc, 6 dB higher for each doubling, so skew alone takes the image to -40 dBc, and the sfdr row is not met, at about 3.6 ps, 17 to 21 codes out.
+Outside this range the null lies beyond the trim codes, and dac_cal raises clipped. The skew left then grows by one trim step for every code that the null lies beyond the end, so the skew row (1.5 ps) is not met 7 to 9 codes out. In the real-number model's tests (tests/test_dac_model.py) 1 ps of skew alone puts the image near 0.45 fs at -51.1 dBc, 6 dB higher for each doubling, so skew alone takes the image to -40 dBc, and the sfdr row is not met, at about 3.6 ps, 17 to 21 codes out.
 
 ## Results
 
@@ -246,7 +246,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 `.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 90b1475 took 1888 s (31 minutes) of wall time on 8 cores and 175.6 CPU minutes (10476.6 s user and 58.0 s system, the time of `make test`), ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 268 Python tests and 17342 RTL checks with no failure. The run on 0e014d8 had taken 252 CPU minutes, and the one on e5cdce8 335.
 
-Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The run on 91f1711, whose code changes since 15139a9 leave every deck and figure as it was, gave the same values again and took 2394 s and 240.7 CPU minutes (14362.7 s user and 79.2 s system), with that wake deck at 710 s. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
+Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The run on 91f1711, whose code changes since 15139a9 leave every deck and figure as it was, gave the same values again and took 2394 s and 240.7 CPU minutes (14362.7 s user and 79.2 s system), with that wake deck at 710 s. The run on 459c602, whose change since 963d8bb is the Interface section of this README and a row of the design review, gave the same results table, ended the same way with all three planted faults caught, ran 269 Python tests and 17342 RTL checks with no failure, and took 1373 s and 130.8 CPU minutes (7791.6 s user and 53.7 s system), with that wake deck at 369 s, 1.3 times faster than on 90b1475. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
 | Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 | Folder minutes on 15139a9 |
 |---|---:|---:|---:|---:|---:|
