@@ -99,7 +99,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 Third round
 -----------
 
-The landed circuit was read again with its netlists, decks and waveforms, one slow deck was run again with corrected presets, and the revised plan was reviewed once more. Findings 19 to 32 come from that round.
+The landed circuit was read again with its netlists, decks and waveforms, one slow deck was run again with corrected presets, and the revised plan was reviewed once more. Findings 19 to 32 come from that round, and finding 33 was added after it, from a reading of the README against the benches.
 
 .. list-table::
    :header-rows: 1
