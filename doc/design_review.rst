@@ -165,7 +165,7 @@ The landed circuit was read again with its netlists, decks and waveforms, one sl
      - moderate
      - tools/merge_fingers.py writes each extracted device as m copies of its drawn finger (43 devices for 299 fingers), and every configuration simulates that netlist through the cell's extracted key.
      - one crossover deck at typical and the gates bench at slow on both netlists (doc/notes/merged_extraction.rst); tests/test_merge_fingers.py
-   * - (33) The README gave no data encoding, launch instant or clock duty range. Data changing near a capture, or a clock the trim cannot null, misses the sfdr row.
+   * - (33) The README lacked the data encoding, launch instant and duty range, then gave a late change the whole data margin. Both can miss the sfdr row.
      - moderate
-     - Interface section and pin table.
+     - Interface section. The late side loses setup time.
      - data_margin and skew rows

@@ -45,8 +45,8 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 | iref | input | 50 uA into the pin, taken by an NMOS diode to vss | dumped to vss while pd is high |
 | pd | input | logic, high for power-down | held high until the clock runs |
 | clk_p, clk_n | input | complementary clock, full swing | 1 GHz. clk_p high for 47.3 to 52.5 % of the period at typical, 47.7 to 51.9 % at slow and 47.5 to 52.3 % at fast. |
-| a10 to a0 | input | logic. a0 to a3 switch binary cells of 1, 2, 4 and 8 units, a4 to a10 unary cells of 16 units in thermometer code, filled from a4 up. A high bit steers its cell to out_p. | Changed 25 ps after clk_p falls, within 298.1, 307.6 and 208.1 ps (data_margin at typical, slow and fast) either way. On the output while clk_p is next high. |
-| b10 to b0 | input | as a10 to a0 | Changed 25 ps after clk_p rises, within the same margins. On the output while clk_n is next high. |
+| a10 to a0 | input | logic. a0 to a3 switch binary cells of 1, 2, 4 and 8 units, a4 to a10 unary cells of 16 units in thermometer code, filled from a4 up. A high bit steers its cell to out_p. | Changed 25 ps after clk_p falls, or up to 298.1, 307.6 and 208.1 ps earlier (data_margin at typical, slow and fast). A change after the 25 ps instant has less room than these margins, since they leave out the retimer's setup time, and a change near their end is lost. On the output while clk_p is next high. |
+| b10 to b0 | input | as a10 to a0 | Changed 25 ps after clk_p rises, or up to the same margins earlier, with the same shorter room for a later change. On the output while clk_n is next high. |
 | trim7 to trim0 | input | logic, from dac_cal | static outside a search |
 | chop | input | logic, from dac_cal | high swaps the drivers at the duty filter's input, for the second search pass |
 | cmp_clk | input | logic, from dac_cal | the comparator decides on the rising edge |
@@ -57,7 +57,7 @@ One block is one hand-written SPICE subcircuit in `cells/`, and `cells/wimpel_da
 
 The two buses share one 2 GS/s sample stream. In each clock period A's code reaches the output first, while clk_p is high, and B's second, while clk_n is high, so a10 to a0 carry the even samples and b10 to b0 the odd ones. Each retimer takes its code on the falling edge of its own phase, which follows the clock edge by the delay of clock_buffer, delay_trim (longer at higher trim codes) and the retimer's own clock input. A code that changes while a retimer takes it is lost or split between cells, and that sample comes out wrong.
 
-The benches change A's code 25 ps after clk_p falls and B's 25 ps after clk_p rises, with 30 ps edges through 100 ohm, and a retimer takes the code on the phase edge that follows the same clock edge. The data_margin row gives the room on either side of this instant. It is the least time, over both sub-DACs and trim codes 0, 128 and 255, from the end of a data edge to the start of the next capture, or from the end of a capture to the next data edge. The row times a capture on the retimer's clock (ckd falling to ckb rising), so the master latch's setup time comes out of the late side. A register clocked on the rising edge of clk_n changes A's code its clock-to-pin delay after clk_p falls, so that delay, less the benches' 25 ps, comes out of the late side too.
+The benches change A's code 25 ps after clk_p falls and B's 25 ps after clk_p rises, with 30 ps edges through 100 ohm, and a retimer takes the code on the phase edge that follows the same clock edge. The data_margin row is the least time, over both sub-DACs and trim codes 0, 128 and 255, from the end of a data edge to the start of the next capture, or from the end of a capture to the next data edge. It times a capture on the retimer's clock, from ckd falling to ckb rising. On the early side it counts from the end of the capture, so a code may change up to the margin before the benches' instant. On the late side it counts to ckd falling and leaves out the master latch's setup time, which takes part of that side and which no bench measures. A code changed well after the benches' instant, though still inside the margin, can be lost. A register clocked on the rising edge of clk_n changes A's code its clock-to-pin delay after clk_p falls, which puts the change that delay, less the benches' 25 ps, onto this late side, for which the row gives no figure.
 
 ### Clock
 
