@@ -246,7 +246,18 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 `.ci/run` installs what the tests use (Icarus and make where missing, and `requirements.txt` from PyPI), stops with a message where a tool that no package brings is absent, calls `make test`, and prints its CPU time, its wall time and the number of cores. The CI run on 90b1475 took 1888 s (31 minutes) of wall time on 8 cores and 175.6 CPU minutes (10476.6 s user and 58.0 s system, the time of `make test`), ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 268 Python tests and 17342 RTL checks with no failure. The run on 0e014d8 had taken 252 CPU minutes, and the one on e5cdce8 335.
 
-Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met. The run on 15139a9, whose changes since 90b1475 are comments, documents and the results table's model marker, gave the same value for every figure of both values files, ended the same way, and took 2472 s and 232.3 CPU minutes (13864.0 s user and 75.0 s system): there the same decks ran 1.3 to 1.4 times slower than on 90b1475 (the wake deck at typical 632 s against 496 s). The run on 91f1711, whose code changes since 15139a9 leave every deck and figure as it was, gave the same values again and took 2394 s and 240.7 CPU minutes (14362.7 s user and 79.2 s system), with that wake deck at 710 s. The run on 459c602, whose change since 963d8bb is the Interface section of this README and a row of the design review, gave the same results table, ended the same way with all three planted faults caught, ran 269 Python tests and 17342 RTL checks with no failure, and took 1373 s and 130.8 CPU minutes (7791.6 s user and 53.7 s system), with that wake deck at 369 s, 1.3 times faster than on 90b1475. The run on 021a8bf, whose change is the data timing of the Interface section and that design review row, gave the same results table, ended the same way with all three planted faults caught, ran 269 Python tests and 17342 RTL checks with no failure, and took 2687 s and 241.0 CPU minutes (14381.3 s user and 79.0 s system), with that wake deck at 708 s for the same 13740 time points, as slow as on 91f1711. The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
+Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met.
+
+The later runs below left every deck as it was, so the time of the wake deck at typical shows the machine's speed. That deck held the same 13740 time points on 459c602 and 021a8bf as on 90b1475. The runs on 15139a9 and 91f1711 gave the same value for every figure of both values files as the run on 90b1475, and the runs on 459c602 and 021a8bf the same results table. Each ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 269 Python tests and 17342 RTL checks with no failure. On 15139a9 the decks ran 1.3 to 1.4 times slower than on 90b1475, and on 459c602 1.3 times faster.
+
+| Commit | Change since the run before | Wall time (s) | CPU minutes | User and system (s) | Wake deck at typical (s) |
+|---|---|---:|---:|---:|---:|
+| 15139a9 | comments, documents and the results table's model marker | 2472 | 232.3 | 13864.0 + 75.0 | 632 |
+| 91f1711 | code that leaves every deck and figure as it was | 2394 | 240.7 | 14362.7 + 79.2 | 710 |
+| 459c602 | the Interface section of this README and a row of the design review | 1373 | 130.8 | 7791.6 + 53.7 | 369 |
+| 021a8bf | the Interface section's data timing and that design review row | 2687 | 241.0 | 14381.3 + 79.0 | 708 |
+
+The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
 | Bench | Folder minutes on 0e014d8 | Decks on 90b1475 | Deck minutes on 90b1475 | Folder minutes on 90b1475 | Folder minutes on 15139a9 |
 |---|---:|---:|---:|---:|---:|
