@@ -231,7 +231,7 @@ mux_core is 146 um by 126 um (18430 um2, signoff's area figure in the CI run on 
 
 ## Crossed corners
 
-Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, tt at -20 C and 85 C, ss with best-case passives and ff with worst-case passives (`make crossed`, table in `doc/crossed_corners.md`). No block stopped working. Two figures come close to a budget. At ss with best-case passives the smallest trim step is 0.347 ps of skew, under the trim budget's 0.35 ps floor, and the multiplexer gate edge is 44 ps, as it is at the slow corner, against 35 ps. The trim step has no row of its own, so it is listed here. After the cascode bias changed, the two benches that hold bias_gen (fullscale and linearity) were run again at every crossing on commit 862b3ad, and their figures moved by at most 0.6 mV of swing and 0.002 LSB. The other four benches hold no block that changed, and their rows are from the earlier run. The crossed corners were not run again after the retimer's switch gate drivers and the gate presets changed on abbb473, so the fullscale figures of that table are from the earlier circuit and presets, and the gates bench (mux_core alone) is unchanged.
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, tt at -20 C and 85 C, ss with best-case passives and ff with worst-case passives (`make crossed`, table in `doc/crossed_corners.md`). No block stopped working. Two figures come close to a budget. At ss with best-case passives the smallest trim step is 0.347 ps of skew, under the trim budget's 0.35 ps floor, and the multiplexer gate edge is 44 ps, as it is at the slow corner, against 35 ps. The trim step has no row of its own, so it is listed here. After the cascode bias changed, the two benches that hold bias_gen (fullscale and linearity) were run again at every crossing on commit 862b3ad, and their figures moved by at most 0.6 mV of swing and 0.002 LSB. The other four benches hold no block that changed, and their rows are from the first run, on the circuit of efa883d. The crossed corners were not run again after the retimer's switch gate drivers and the gate presets changed on abbb473, so the fullscale figures of that table are from the earlier circuit and presets, and the gates bench (mux_core alone) is unchanged.
 
 ## Running it
 
