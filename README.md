@@ -248,7 +248,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 Most of that drop is the machine, not the design. Decks that did not change ran 1.4 to 1.6 times faster than in the run on 0e014d8: the wake deck from the power-down steady state at typical took 496 s against 734 s with the same 13740 time points, the tone at typical 267 s against 409 s, and the sfdr_low tone 251 s against 407 s. At that run's speed this tree would take about 260 CPU minutes, because the delay_trim fault's runs (8.1 minutes) and the model's block bench add more than the detector's shorter deck saves. So the run meets the 180 CPU minutes that a 2-core machine needs to finish inside the 120 minutes that CI allows, but only at this speed of the machine, and the aim of 150 is not met.
 
-The later runs below left every deck as it was, so the time of the wake deck at typical shows the machine's speed. That deck held the same 13740 time points on 459c602 and 021a8bf as on 90b1475. The runs on 15139a9 and 91f1711 gave the same value for every figure of both values files as the run on 90b1475, and the runs on 459c602 and 021a8bf the same results table. Each ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 269 Python tests and 17342 RTL checks with no failure. On 15139a9 the decks ran 1.3 to 1.4 times slower than on 90b1475, and on 459c602 1.3 times faster.
+The later runs below left every deck as it was, so the time of the wake deck at typical shows the machine's speed. That deck held the same 13740 time points on 459c602, 021a8bf and 50eaba6 as on 90b1475. The runs on 15139a9 and 91f1711 gave the same value for every figure of both values files as the run on 90b1475, and the runs on 459c602, 021a8bf and 50eaba6 the same results table. Each ended SIGNOFF OPEN for both configurations with all three planted faults caught, and ran 269 Python tests and 17342 RTL checks with no failure. On 15139a9 the decks ran 1.3 to 1.4 times slower than on 90b1475, and on 459c602 1.3 times faster.
 
 | Commit | Change since the run before | Wall time (s) | CPU minutes | User and system (s) | Wake deck at typical (s) |
 |---|---|---:|---:|---:|---:|
@@ -256,6 +256,7 @@ The later runs below left every deck as it was, so the time of the wake deck at 
 | 91f1711 | code that leaves every deck and figure as it was | 2394 | 240.7 | 14362.7 + 79.2 | 710 |
 | 459c602 | the Interface section of this README and a row of the design review | 1373 | 130.8 | 7791.6 + 53.7 | 369 |
 | 021a8bf | the Interface section's data timing and that design review row | 2687 | 241.0 | 14381.3 + 79.0 | 708 |
+| 50eaba6 | this section's run records in a table, and the circuit of the first crossed-corner run named | 2221 | 210.2 | 12541.2 + 68.1 | 589 |
 
 The minutes of each bench, from `tools/deck_times.py`: the deck minutes count each deck's last run, the folder minutes the whole bench from its first file to its last, first runs of decks that ran twice and the bench's own Python included. The planted faults' runs are on lines of their own.
 
